@@ -1,48 +1,43 @@
-vcm_amp phase margin with its real load, both ranges
-
+stability: vcm_amp loop gain and VCM impedance with the whole filter as its load, code 32, both ranges
+.include ip/sikquad_core.spice
 .include benches/fixture.spice
 
-* SUPPLY AND BIAS
-vdd vdd 0 dc {vdd} ac 0
-vrange_lo range_lo 0 dc 0
-vrange_hi range_hi 0 dc {vdd}
-xbias vdd 0 vbn vbp bias
+* SUPPLY
+vdd VDD 0 dc {vdd} ac 0
 
 * LOW RANGE
-xref_lo vdd 0 ref_lo vref_div
-xamp_lo vdd 0 vbn ref_lo inn_lo vcm_lo vcm_amp
+xbias_lo VDD 0 vbn_lo vbp_lo bias
+xtrim_lo VDD 0 vbn_lo vbp_lo 0 0 0 0 0 VDD p1_lo n1_lo p2_lo n2_lo p3_lo n3_lo trim_mirror
+xref_lo VDD 0 ref_lo vref_div
+xamp_lo VDD 0 vbn_lo ref_lo inn_lo vcm_lo vcm_amp
 * Middlebrook probe: 0 V source as injector and ammeter, x side on INN
 vprobe_lo inn_lo vcm_lo dc 0 ac 1
 iprobe_lo 0 inn_lo dc 0 ac 0
-cw_vcm_lo vcm_lo 0 2p $ estimated wire load
-xcb1_lo vdd 0 top1_lo vcm_lo range_lo capbank1
-xcb2_lo vdd 0 top2_lo vcm_lo range_lo capbank2
-* conveyor X ports: 1.75 kOhm from each top plate to VCM
-xrx1_lo top1_lo vcm_lo 0 sky130_fd_pr__res_high_po w=1 l=4.22
-xrx2_lo top2_lo vcm_lo 0 sky130_fd_pr__res_high_po w=1 l=4.22
-xrl_lo out_lo vcm_lo 0 rload
-xadc_lo out_lo vcm_lo adc_capacitor
-* source impedance on IN, IN held by the input conveyor
+* impedance test current into VCM, loop closed
+izvcm_lo 0 vcm_lo dc 0 ac 0
+xcore_lo VDD 0 in_lo iout_lo out_lo vcm_lo 0 vbn_lo vbp_lo p1_lo n1_lo p2_lo n2_lo p3_lo n3_lo sikquad_core
 xsource_lo in_lo vcm_lo 0 source_impedance
-xrx0_lo in_lo vcm_lo 0 sky130_fd_pr__res_high_po w=1 l=4.22
+vmeas_lo iout_lo out_lo 0
+xadc_lo out_lo vcm_lo adc_capacitor
 
 * HIGH RANGE
-xref_hi vdd 0 ref_hi vref_div
-xamp_hi vdd 0 vbn ref_hi inn_hi vcm_hi vcm_amp
+xbias_hi VDD 0 vbn_hi vbp_hi bias
+xtrim_hi VDD 0 vbn_hi vbp_hi 0 0 0 0 0 VDD p1_hi n1_hi p2_hi n2_hi p3_hi n3_hi trim_mirror
+xref_hi VDD 0 ref_hi vref_div
+xamp_hi VDD 0 vbn_hi ref_hi inn_hi vcm_hi vcm_amp
 vprobe_hi inn_hi vcm_hi dc 0 ac 1
 iprobe_hi 0 inn_hi dc 0 ac 0
-cw_vcm_hi vcm_hi 0 2p $ estimated wire load
-xcb1_hi vdd 0 top1_hi vcm_hi range_hi capbank1
-xcb2_hi vdd 0 top2_hi vcm_hi range_hi capbank2
-xrx1_hi top1_hi vcm_hi 0 sky130_fd_pr__res_high_po w=1 l=4.22
-xrx2_hi top2_hi vcm_hi 0 sky130_fd_pr__res_high_po w=1 l=4.22
-xrl_hi out_hi vcm_hi 0 rload
-xadc_hi out_hi vcm_hi adc_capacitor
+izvcm_hi 0 vcm_hi dc 0 ac 0
+xcore_hi VDD 0 in_hi iout_hi out_hi vcm_hi VDD vbn_hi vbp_hi p1_hi n1_hi p2_hi n2_hi p3_hi n3_hi sikquad_core
 xsource_hi in_hi vcm_hi 0 source_impedance
-xrx0_hi in_hi vcm_hi 0 sky130_fd_pr__res_high_po w=1 l=4.22
+vmeas_hi iout_hi out_hi 0
+xadc_hi out_hi vcm_hi adc_capacitor
 
 .control
-save v(inn_lo) v(vcm_lo) i(vprobe_lo) v(inn_hi) v(vcm_hi) i(vprobe_hi)
+save v(inn_lo) v(vcm_lo) i(vprobe_lo) v(inn_hi) v(vcm_hi) i(vprobe_hi) i(vdd)
+op
+let idd_op = -i(vdd)
+echo "idd_op = $&idd_op"
 
 * VOLTAGE INJECTION
 ac dec 40 1e2 1e9
@@ -64,5 +59,13 @@ let ti_hi = -iy_hi/(1 + iy_hi)
 let t_lo = (ac1.tv_lo*ti_lo - 1)/(ac1.tv_lo + ti_lo + 2)
 let t_hi = (ac1.tv_hi*ti_hi - 1)/(ac1.tv_hi + ti_hi + 2)
 wrdata stability.txt real(t_lo) imag(t_lo) real(t_hi) imag(t_hi)
+
+* VCM IMPEDANCE: 1 A into VCM, so v(VCM) reads Z
+alter iprobe_lo acmag=0
+alter iprobe_hi acmag=0
+alter izvcm_lo acmag=1
+alter izvcm_hi acmag=1
+ac dec 40 1e2 1e9
+wrdata zvcm.txt real(v(vcm_lo)) imag(v(vcm_lo)) real(v(vcm_hi)) imag(v(vcm_hi))
 .endc
 .end

@@ -1,22 +1,20 @@
 startup: whole filter from a 10 us supply ramp, I0 of cc_in through two ammeters
+.include ip/sikquad_core.spice
 .include benches/fixture.spice
 
 * SUPPLY RAMP AND PINS: code 32, RANGE low
 vdd VDD 0 pwl(0 0 10u {vdd})
 
-* THE TOP LEVEL, WIRED AS ip/sikquad.spice, WITH AMMETERS IN cc_in's I0 LINES
+* BIAS, TRIM AND SIGNAL GROUND AS IN THE TOP LEVEL
 xbias VDD 0 VBN VBP bias
 xtrim VDD 0 VBN VBP 0 0 0 0 0 VDD P1 N1 P2 N2 P3 N3 trim_mirror
 xref VDD 0 REF vref_div
 xvcm VDD 0 VBN REF VCM VCM vcm_amp
+
+* FILTER CORE, AMMETERS IN cc_in's I0 LINES
 vsource P1 P1M 0
 vsink N1M N1 0
-xcc_in VDD 0 VCM IN A P1M N1M VBN VBP cccii
-xcc_a VDD 0 B A B P2 N2 VBN VBP cccii
-xcc_b VDD 0 VCM B IOUT P3 N3 VBN VBP cccii
-xcap1 VDD 0 A VCM 0 capbank1
-xcap2 VDD 0 B VCM 0 capbank2
-xload OUT VCM 0 rload
+xcore VDD 0 IN IOUT OUT VCM 0 VBN VBP P1M N1M P2 N2 P3 N3 sikquad_core
 
 * IDLE SOURCE AND ADC LOAD
 xsource IN VCM 0 source_impedance

@@ -32,6 +32,11 @@ xm8 vbp_raw vbp_raw VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 
 xrfp vbp_raw VBP VSS sky130_fd_pr__res_high_po w=0.35 l=46 $ about 50 kOhm
 xcfp VBP VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ about 5 pF
 
+* WIRE LOAD ESTIMATES
+cw_vbn VBN VSS 12f $ wire load estimate: xrfn to xcfn and the cell edge, 80 um at 0.15 fF/um
+cw_vbp VBP VSS 12f $ wire load estimate: xrfp to xcfp and the cell edge, 80 um at 0.15 fF/um
+cw_source_2 source_2 VSS 8f $ wire load estimate: xm2 sources to the far end of xrb, 50 um at 0.15 fF/um
+
 * START-UP
 * ms3 charges start while the core is off, ms1 then pulls gate_p down
 * once VBN rises ms2 holds start near VSS and ms1 is off

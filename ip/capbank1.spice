@@ -32,4 +32,10 @@ xmi1n GATE_N RANGE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.5
 xmi1p GATE_N RANGE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives 160 um of nfet gate
 xmi2n GATE_P GATE_N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second inverter
 xmi2p GATE_P GATE_N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives pfet gates and tie
+
+* WIRE LOAD ESTIMATES
+* The kit's MIM model has no bottom-plate capacitance, so the plates' metal3 is counted here.
+cw_bot BOT VSS 245f $ wire load estimate: four 64 um metal3 plates to substrate, 12.4 aF/um2 and 41 aF/um edge
+cw_plate PLATE BOT 25f $ wire load estimate: metal4 strap over the three switched units to the switch, 250 um at 0.1 fF/um
+cw_top TOP VSS 15f $ wire load estimate: fixed unit to the switch and the pin, 100 um at 0.15 fF/um
 .ends capbank1

@@ -32,4 +32,9 @@ xcc CZ OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, crossover near 35 MHz
 * Here it damps the output peak near 300 MHz (160 Ohm without it) to about 100 Ohm.
 xrs OUT SNUBBER VSS sky130_fd_pr__res_high_po w=8 l=1 $ 94 Ohm, near the mid-band Z
 xcs SNUBBER VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, corner 0.4 GHz
+
+* WIRE LOAD ESTIMATES
+cw_out OUT VSS 20f $ wire load estimate: output bus along xm6 and xm7 to xcc and xrs, 130 um of metal3 at 0.15 fF/um
+cw_d2 D2 VSS 15f $ wire load estimate: xm2 and xm4 to the xm6 gate, xcb and xrz, 100 um at 0.15 fF/um
+cw_gate_n GATE_N VSS 12f $ wire load estimate: xcb and xrb to the xm7 gate, 80 um at 0.15 fF/um
 .ends vcm_amp

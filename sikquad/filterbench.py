@@ -4,6 +4,8 @@ import dataclasses
 import os
 import pathlib
 
+import numpy as np
+
 from . import spice
 from .design import SIGNAL_PEAK, THD_FREQUENCY
 
@@ -45,7 +47,7 @@ def _deck(setup, code, high_range, temp, stimulus, control):
         "sikquad filter on its bench fixture",
         f".include {setup.header}",
         f".include {setup.netlist}",
-        f".include {setup.root}/ip/sikquad.spice",
+        f".include {setup.root}/ip/sikquad_core.spice",
         f".include {setup.root}/benches/fixture.spice",
         f".temp {temp}",
         f"vdd VDD 0 {setup.vdd}",
@@ -54,7 +56,13 @@ def _deck(setup, code, high_range, temp, stimulus, control):
     for name, level in zip(("T5", "T4", "T3", "T2", "T1", "T0"), bits):
         lines.append(f"v{name.lower()} {name} 0 {setup.vdd if level else 0}")
     lines += [
-        "xdut VDD 0 IN IOUT OUT VCM RANGE T5 T4 T3 T2 T1 T0 sikquad",
+        # the top level from its parts, with an ammeter between the buffer and VCM
+        "xbias VDD 0 VBN VBP bias",
+        "xtrim VDD 0 VBN VBP T0 T1 T2 T3 T4 T5 P1 N1 P2 N2 P3 N3 trim_mirror",
+        "xref VDD 0 REF vref_div",
+        "xvcm VDD 0 VBN REF VBUF VBUF vcm_amp",
+        "vvcm VBUF VCM 0",
+        "xcore VDD 0 IN IOUT OUT VCM RANGE VBN VBP P1 N1 P2 N2 P3 N3 sikquad_core",
         stimulus,
         "xsource IN VCM 0 source_impedance",
         "vmeas IOUT OUT 0",
@@ -87,12 +95,13 @@ def ac_response(setup, tag, code, high_range, temp, start=1e4, stop=3e8, per_dec
 
 def sine_response(setup, tag, code, high_range, temp, amplitude=SIGNAL_PEAK,
                   frequency=THD_FREQUENCY, periods=4):
-    """Output current for a sine input current: time and i_out."""
+    """Output current and the buffer's output current into VCM for a sine input current:
+    time, i_out and i_vcm."""
     period = 1.0 / frequency
     step = period / 400
     control = [
         f"tran {step} {periods * period} 0 {step}",
-        f"wrdata {tag}.txt i(vmeas)",
+        f"wrdata {tag}.txt i(vmeas) i(vvcm)",
     ]
     # the sine starts at zero, so the source never steps
     stimulus = f"iin VCM IN sin(0 {amplitude} {frequency} 0 0 0)"
@@ -100,8 +109,10 @@ def sine_response(setup, tag, code, high_range, temp, amplitude=SIGNAL_PEAK,
     output = spice.run(deck, setup.workdir, tag)
     _check_temperature(output, temp, tag)
     _check_operating_point(output, tag)
-    table = spice.read_table(setup.workdir / f"{tag}.txt", 2)
-    return table[:, 0], table[:, 1]
+    table = spice.read_table(setup.workdir / f"{tag}.txt", 4)
+    if not np.array_equal(table[:, 0], table[:, 2]):
+        raise spice.SpiceError(f"{tag}: time columns disagree")
+    return table[:, 0], table[:, 1], table[:, 3]
 
 
 def _check_operating_point(output, tag, least=0.3e-3):

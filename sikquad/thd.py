@@ -1,15 +1,54 @@
 """THD of the output current at the production-trimmed code, both ranges.
 
-Run by signoff as the command bench `thd`:  python3 -m sikquad.thd
+Run by signoff as the command bench `thd`:  python3 -m sikquad.thd [--code N]
+With --code the production trim is skipped and THD is taken at code N.
 """
 
+import argparse
 import sys
 
+import numpy as np
+
 from . import filterbench, measure, spice, trim
-from .design import THD_FREQUENCY, TRIM_TEMPERATURE
+from .design import CODES, THD_FREQUENCY, TRIM_TEMPERATURE
+
+MEASURED_PERIODS = 3
 
 
-def main():
+def peak_magnitude(time, signal, frequency, periods):
+    """Largest |signal| over the last `periods` whole periods of the record."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 16:
+        raise measure.MeasureError("time and signal differ in length or hold fewer than 16 points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise measure.MeasureError("record holds a non-finite value")
+    if np.any(np.diff(time) <= 0):
+        raise measure.MeasureError("time must rise strictly")
+    if frequency <= 0 or periods <= 0:
+        raise measure.MeasureError("frequency and periods must be positive")
+    span = periods / frequency
+    if time[-1] - time[0] < span * (1 - 1e-9):
+        raise measure.MeasureError(f"the record is shorter than {periods} periods")
+    keep = time >= time[-1] - span * (1 + 1e-9)
+    return float(np.max(np.abs(signal[keep])))
+
+
+def code_argument(text):
+    code = int(text)
+    if code not in CODES:
+        raise argparse.ArgumentTypeError(f"trim code {code} is outside 0..63")
+    return code
+
+
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m sikquad.thd")
+    parser.add_argument("--code", type=code_argument, default=None,
+                        help="measure at this trim code instead of the production trim's")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    arguments = parse_arguments(sys.argv[1:] if argv is None else argv)
     try:
         setup = filterbench.Setup.from_environment()
 
@@ -18,15 +57,19 @@ def main():
             return measure.pole_pair(freq, gain)[0]
 
         # trimmed at 27 C as in production, then run at the corner's temperature
-        result = trim.production_trim(low_f0)
-        print(f"code = {result.code}")
+        if arguments.code is None:
+            code = trim.production_trim(low_f0).code
+        else:
+            code = arguments.code
+        print(f"code = {code}")
         for high in (False, True):
             name = "hi" if high else "lo"
-            time, current = filterbench.sine_response(setup, f"sine_{name}", result.code, high, setup.temp)
+            time, current, buffer = filterbench.sine_response(setup, f"sine_{name}", code, high, setup.temp)
             # the first of the four periods holds the input's start and is left out
-            thd = measure.thd_pct(time, current, THD_FREQUENCY, periods=3)
-            amplitude = measure.harmonics(time, current, THD_FREQUENCY, count=1, periods=3)[0]
+            thd = measure.thd_pct(time, current, THD_FREQUENCY, periods=MEASURED_PERIODS)
+            amplitude = measure.harmonics(time, current, THD_FREQUENCY, count=1, periods=MEASURED_PERIODS)[0]
             print(f"out_peak_ua_{name} = {amplitude * 1e6:.3f}")
+            print(f"vcm_peak_ua = {peak_magnitude(time, buffer, THD_FREQUENCY, MEASURED_PERIODS) * 1e6:.3f}")
             print(f"thd_pct = {thd:.4f}")
     except (trim.TrimError, measure.MeasureError, spice.SpiceError) as error:
         print(f"thd failed: {error}", file=sys.stderr)
