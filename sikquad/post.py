@@ -12,9 +12,17 @@ from . import measure, spice
 from .design import F0_LOW, NOISE_BAND, SIGNAL_PEAK
 
 
+STOPBAND_END = 300e6  # Hz
+
+
 def lpf(folder):
     freq, (current, voltage) = spice.complex_columns(spice.read_table(folder / "lpf_ac.txt", 8), 2)
+    freq_hi, (current_hi, voltage_hi) = spice.complex_columns(
+        spice.read_table(folder / "lpf_ac_hi.txt", 8), 2)
     f0, q, real_pole, dc = measure.pole_pair(freq, current)
+    f0_hi = measure.pole_pair(freq_hi, current_hi)[0]
+    floor_lo = least_attenuation(freq, voltage, 10 * f0, STOPBAND_END)
+    floor_hi = least_attenuation(freq_hi, voltage_hi, 10 * f0_hi, STOPBAND_END)
     print(f"f0_mid_mhz = {f0 / 1e6:.5f}")
     print(f"f0_mid_err_pct = {100 * (f0 / F0_LOW - 1):.4f}")
     print(f"q_mid = {q:.4f}")
@@ -22,6 +30,38 @@ def lpf(folder):
     print(f"f3db_mhz = {measure.f_3db(freq, current) / 1e6:.5f}")
     print(f"stop_db = {measure.attenuation_db(freq, current, 10 * f0):.3f}")
     print(f"pole_mhz = {measure.single_pole_hz(freq, voltage / current) / 1e6:.4f}")
+
+    # STOPBAND OF v(OUT, VCM), 10 f0 .. 300 MHz, EACH RANGE
+    print(f"f0_hi_mhz = {f0_hi / 1e6:.5f}")
+    for name, (least, where) in (("lo", floor_lo), ("hi", floor_hi)):
+        print(f"stop_min_db_{name} = {least:.3f}")
+        print(f"stop_min_mhz_{name} = {where / 1e6:.3f}")
+    print(f"stop_min_db = {min(floor_lo[0], floor_hi[0]):.3f}")
+
+
+def least_attenuation(freq, h, start, stop):
+    """Least attenuation of h against its value at the lowest frequency, over start .. stop.
+
+    Returns (dB, frequency in Hz). Both ends must lie inside the sweep; the start point is
+    interpolated on a log axis, so a floor just above it is not missed.
+    """
+    freq, h = np.asarray(freq, dtype=float), np.asarray(h)
+    if freq.ndim != 1 or freq.shape != h.shape or freq.size < 2:
+        raise measure.MeasureError("columns differ in length or hold fewer than 2 points")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(h))):
+        raise measure.MeasureError("response holds a non-finite value")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise measure.MeasureError("frequencies must be positive and rise strictly")
+    if not freq[0] < start < stop:
+        raise measure.MeasureError(f"stopband {start:.4g} .. {stop:.4g} Hz is empty or starts at DC")
+    if stop > freq[-1] * (1 + 1e-9):
+        raise measure.MeasureError(f"the sweep ends at {freq[-1]:.4g} Hz, before {stop:.4g} Hz")
+    db = 20 * np.log10(np.maximum(np.abs(h), 1e-300))
+    inside = (freq > start) & (freq <= stop * (1 + 1e-9))
+    band_freq = np.concatenate([[start], freq[inside]])
+    band_db = np.concatenate([[np.interp(math.log(start), np.log(freq), db)], db[inside]])
+    worst = int(np.argmax(band_db))
+    return float(db[0] - band_db[worst]), float(band_freq[worst])
 
 
 def noise(folder):
@@ -39,7 +79,7 @@ def noise(folder):
         print(f"noise_uv_share_{block} = {share * 1e6:.4f}")
 
 
-SHARE = re.compile(r"^onoise_total(?:\.m|_r)\.xdut\.(\w+)\.\S+?"
+SHARE = re.compile(r"^onoise_total(?:\.m|_r)\.xdut\.(?:xcore\.)?(\w+)\.\S+?"
                    r"(?:\.msky130_fd_pr__[np]fet_01v8_lvt|\.rbody) = ([-+0-9.eE]+)$")
 
 
@@ -67,12 +107,18 @@ def startup(folder, ramp_end=10e-6, started=1e-6):
         print(f"settle_us = {settle * 1e6:.4f}")
 
 
+ZVCM_FREQUENCY = 20e6  # Hz
+
+
 def stability(folder):
     freq, loops = spice.complex_columns(spice.read_table(folder / "stability.txt", 8), 2)
-    for name, loop in zip(("lo", "hi"), loops):
+    # zvcm.txt is v(VCM) for 1 A into VCM, so it reads the impedance in Ohm
+    zfreq, impedances = spice.complex_columns(spice.read_table(folder / "zvcm.txt", 8), 2)
+    for name, loop, impedance in zip(("lo", "hi"), loops, impedances):
         margin, crossover = measure.phase_margin(freq, loop)
         print(f"crossover_mhz_{name} = {crossover / 1e6:.4f}")
         print(f"pm_deg = {margin:.3f}")
+        print(f"zvcm_ohm = {abs(_at(zfreq, impedance, ZVCM_FREQUENCY)):.3f}")
 
 
 def _at(freq, values, frequency):

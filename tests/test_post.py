@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from sikquad import post, spice
+from sikquad import measure, post, spice
 
 
 def write_ac(path, freq, *vectors):
@@ -25,17 +25,94 @@ FREQ = np.geomspace(1e4, 3e8, 300)
 S = 2j * np.pi * FREQ
 
 
+def biquad(f0, q=0.7, gain=-0.93, pole=57e6):
+    w0 = 2 * np.pi * f0
+    return gain / ((S / w0) ** 2 + S / (w0 * q) + 1) / (1 + S / (2 * np.pi * pole))
+
+
+def bump(peak, centre, q=5.0):
+    """Band-pass term: `peak` at `centre`, real there."""
+    x = S / (2 * np.pi * centre)
+    return peak * (x / q) / (1 + x / q + x**2)
+
+
+def write_lpf(folder, current, voltage, current_hi, voltage_hi):
+    write_ac(folder / "lpf_ac.txt", FREQ, current, voltage)
+    write_ac(folder / "lpf_ac_hi.txt", FREQ, current_hi, voltage_hi)
+
+
+def least_db_exact(response, f0, points=200001):
+    """Least attenuation of a response function, on a grid far finer than the sweep's."""
+    freq = np.geomspace(10 * f0, 300e6, points)
+    db = 20 * np.log10(np.abs(response(2j * np.pi * freq)))
+    k = np.argmax(db)
+    return 20 * np.log10(abs(response(2j * np.pi * FREQ[0]))) - db[k], freq[k]
+
+
 def test_lpf_figures(tmp_path, capsys):
-    w0 = 2 * np.pi * 2.1e6
-    current = -0.93 / ((S / w0) ** 2 + S / (w0 * 0.7) + 1) / (1 + S / (2 * np.pi * 57e6))
+    current, current_hi = biquad(2.1e6), biquad(8.4e6)
     voltage = current * 1.9e3 / (1 + S / (2 * np.pi * 36e6))
-    write_ac(tmp_path / "lpf_ac.txt", FREQ, current, voltage)
+    voltage_hi = current_hi * 1.9e3 / (1 + S / (2 * np.pi * 36e6))
+    write_lpf(tmp_path, current, voltage, current_hi, voltage_hi)
     post.lpf(tmp_path)
     got = figures(capsys)
     assert got["f0_mid_err_pct"][0] == pytest.approx(5.0, abs=0.02)
     assert got["q_mid"][0] == pytest.approx(0.7, rel=0.002)
     assert got["pole_mhz"][0] == pytest.approx(36.0, rel=0.01)
     assert 38 < got["stop_db"][0] < 45
+    assert got["f0_hi_mhz"][0] == pytest.approx(8.4, rel=0.002)
+    # no floor: the response falls all the way, so the least attenuation is at 10 f0
+    assert got["stop_min_mhz_lo"][0] == pytest.approx(21.0, rel=0.003)
+    assert got["stop_min_mhz_hi"][0] == pytest.approx(84.0, rel=0.003)
+    assert got["stop_min_db"] == [min(got["stop_min_db_lo"][0], got["stop_min_db_hi"][0])]
+
+
+def test_least_attenuation_finds_a_known_floor():
+    # a path around the filter peaks at 60 MHz, 33 dB under DC (about 25 dB over the biquad there)
+    def response(s):
+        x = s / (2 * np.pi * 60e6)
+        w0 = 2 * np.pi * 2e6
+        return 1 / ((s / w0) ** 2 + s / (w0 * 0.7) + 1) + 0.0224 * (x / 5) / (1 + x / 5 + x**2)
+
+    least, where = post.least_attenuation(FREQ, response(S), 20e6, 300e6)
+    exact_db, exact_hz = least_db_exact(response, 2e6)
+    assert least == pytest.approx(exact_db, abs=0.2)
+    assert where == pytest.approx(exact_hz, rel=0.06)
+    assert 32 < least < 34
+
+
+@pytest.mark.parametrize("first, second", [(0.03, 0.01), (0.01, 0.03)])
+def test_least_attenuation_picks_the_larger_floor_in_either_order(first, second):
+    h = biquad(2e6, gain=1.0) + bump(first, 40e6) + bump(second, 150e6)
+    least, where = post.least_attenuation(FREQ, h, 20e6, 300e6)
+    assert where == pytest.approx(40e6 if first > second else 150e6, rel=0.06)
+    assert least == pytest.approx(-20 * np.log10(max(first, second)), abs=0.6)
+
+
+@pytest.mark.parametrize("worse", ["lo", "hi"])
+def test_lpf_stop_min_is_the_worse_range(tmp_path, capsys, worse):
+    current, current_hi = biquad(2e6), biquad(8e6)
+    floors = {"lo": 0.02 if worse == "lo" else 0.005, "hi": 0.02 if worse == "hi" else 0.005}
+    voltage = 1.9e3 * (current + bump(-floors["lo"], 50e6))
+    voltage_hi = 1.9e3 * (current_hi + bump(-floors["hi"], 120e6))
+    write_lpf(tmp_path, current, voltage, current_hi, voltage_hi)
+    post.lpf(tmp_path)
+    got = figures(capsys)
+    other = "hi" if worse == "lo" else "lo"
+    assert got["stop_min_db"] == got[f"stop_min_db_{worse}"]
+    assert got[f"stop_min_db_{worse}"][0] < got[f"stop_min_db_{other}"][0] - 6
+    assert got["stop_min_db"][0] == pytest.approx(-20 * np.log10(0.02 / 0.93), abs=1.0)
+    assert got[f"stop_min_mhz_{worse}"][0] == pytest.approx(50 if worse == "lo" else 120, rel=0.06)
+
+
+def test_least_attenuation_needs_the_whole_band():
+    h = biquad(2e6)
+    with pytest.raises(measure.MeasureError):
+        post.least_attenuation(FREQ[FREQ < 200e6], h[FREQ < 200e6], 20e6, 300e6)
+    with pytest.raises(measure.MeasureError):
+        post.least_attenuation(FREQ, h, 400e6, 300e6)
+    with pytest.raises(measure.MeasureError):
+        post.least_attenuation(FREQ, np.where(FREQ > 1e8, np.nan, h), 20e6, 300e6)
 
 
 def test_lpf_missing_file_fails(tmp_path):
@@ -43,8 +120,23 @@ def test_lpf_missing_file_fails(tmp_path):
         post.lpf(tmp_path)
 
 
+def test_lpf_missing_high_range_fails(tmp_path):
+    current = biquad(2e6)
+    write_ac(tmp_path / "lpf_ac.txt", FREQ, current, 1.9e3 * current)
+    with pytest.raises(spice.SpiceError, match="lpf_ac_hi.txt"):
+        post.lpf(tmp_path)
+
+
 def test_lpf_garbled_file_fails(tmp_path):
     (tmp_path / "lpf_ac.txt").write_text("1e4 0.9 1e4\n")
+    with pytest.raises(spice.SpiceError):
+        post.lpf(tmp_path)
+
+
+def test_lpf_garbled_high_range_fails(tmp_path):
+    current = biquad(2e6)
+    write_ac(tmp_path / "lpf_ac.txt", FREQ, current, 1.9e3 * current)
+    (tmp_path / "lpf_ac_hi.txt").write_text("1e4 0.9 1e4 0.0 1e4 x 1e4 0.0\n")
     with pytest.raises(spice.SpiceError):
         post.lpf(tmp_path)
 
@@ -60,11 +152,15 @@ def test_noise_snr(tmp_path, capsys):
         "onoise_total.m.xdut.xcc_b.xm9.msky130_fd_pr__nfet_01v8_lvt.id = 2.9e-6\n"
         "onoise_total.m.xdut.xcc_b.xm15.msky130_fd_pr__pfet_01v8_lvt = 4e-6\n"
         "onoise_total_r.xdut.xload.xr1.rbody = 2e-6\n"
-        "onoise_total_r.xdut.xload.xr1.rbody_thermal = 2e-6\n")
+        "onoise_total_r.xdut.xload.xr1.rbody_thermal = 2e-6\n"
+        "onoise_total.m.xdut.xcore.xcc_a.xm5.msky130_fd_pr__nfet_01v8_lvt = 6e-6\n"
+        "onoise_total_r.xdut.xtrim.xrfn.rbody = 1e-6\n")
     post.noise(tmp_path)
     got = figures(capsys)
     assert got["noise_uv_share_xcc_b"][0] == pytest.approx(5.0)
     assert got["noise_uv_share_xload"][0] == pytest.approx(2.0)
+    assert got["noise_uv_share_xcc_a"][0] == pytest.approx(6.0)
+    assert got["noise_uv_share_xtrim"][0] == pytest.approx(1.0)
     signal = 50e-6 / math.sqrt(2) * 1.77e3
     noise = 10e-9 * math.sqrt(20e6 - 1e3)
     assert got["snr_db"][0] == pytest.approx(20 * math.log10(signal / noise), abs=0.01)
