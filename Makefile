@@ -31,3 +31,27 @@ plots:
 # Design review F1: stopband with 100 Ohm in series with VCM's buffer, at the three corners
 review-f1:
 	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) lpf_vcm100 --corner $$corner; done
+
+# Crossings outside the locked corners, recorded in doc/crossings.md (signoff sim exits non-zero on a
+# missed row, which is recorded there, so its status is not checked here)
+CROSSINGS := crossings/sikquad_crossings.toml
+CROSSING_CORNERS := ss_cold_rc_low,ff_hot_lv_rc_low,ff_hot_lv_rc_high,sf_cold_lv,fs_hot_lv
+
+.PHONY: crossings
+crossings:
+	rm -rf build/crossings
+	-signoff sim $(CROSSINGS) trim thd lpf startup stability conveyor --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/benches -j 2
+	-signoff sim $(CROSSINGS) trim --corner ss_cold,ff_hot --samples 0 --out build/crossings/trim -j 2
+	-signoff sim $(CROSSINGS) thd_code0 thd_code63 --corner ss_cold,ff_hot,$(CROSSING_CORNERS) --samples 0 --out build/crossings/codes -j 2
+	$(PYTHON) -m sikquad.crossings $(CROSSINGS) doc/crossings.md build/crossings/benches build/crossings/trim build/crossings/codes --command "make crossings"
+
+# The drawn core: klayout.db script, GDS into build/gds (never committed)
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+.PHONY: layout layout-png
+
+layout:
+	$(LAYOUT_PYTHON) layout/draw.py
+
+# Picture of the drawn trim_mirror (generated; commit the PNG with this rule)
+layout-png: layout
+	$(LAYOUT_PYTHON) layout/png.py build/gds/trim_mirror.gds doc/trim_mirror_layout.png
