@@ -1,8 +1,8 @@
 .subckt capbank2 VDD VSS TOP BOT RANGE
 * UNIT SIZE
-* Sides set 15.86 and 48.14 pF at tt with the switch load, so that f0_hi = 4.00 f0_lo
-* in the whole filter.
-.param fixed_side=62.13 switched_side=61.98
+* Sides set so that f0_hi = 4.00 f0_lo in the whole filter at tt, with the switch and wire
+* loads (lpf bench at code 32: 1.954 and 7.80 MHz).
+.param fixed_side=63.33 switched_side=61.58
 
 * FIXED PART, ALWAYS ON
 xcf1 TOP BOT sky130_fd_pr__cap_mim_m3_1 w={fixed_side} l={fixed_side} $ C2 high range, two units

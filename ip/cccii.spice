@@ -2,45 +2,68 @@
 * TRANSLINEAR LOOP
 * Mixed translinear loop of 'High-performance Second-Generation Controlled Current Conveyor
 * CCCII and High Frequency Applications', section II. Bodies are tied to sources for headroom.
-* l = 0.35 keeps the X-node and FVF-input capacitance small; W/L as before sets gm/Id
+* The copies are 1.5% narrower than the diodes: their drains sit 0.4 V higher, and DIBL at
+* l = 0.35 would otherwise raise the loop current and lower Rx by 10%.
 xm1 I0P I0P Y Y sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ n diode, gm/Id 21 at 16 uA
-xm2 top_in I0P X X sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ copy of xm1
+xm2 top_in I0P X X sky130_fd_pr__nfet_01v8_lvt w=13.8 l=0.35 ad=4.002 as=4.002 pd=28.18 ps=28.18 $ copy of xm1
 xm3 I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=42 l=0.35 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ p diode, gm/Id 15 at 16 uA
-xm4 bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=42 l=0.35 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ copy of xm3
+xm4 bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=41.4 l=0.35 ad=12.006 as=12.006 pd=83.38 ps=83.38 $ copy of xm3
 
 * BOTTOM FVF MIRROR
-* loop gain crossover near 550 MHz at tt, 50 degrees margin
-xm5 bottom_drain bottom_gate VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ FVF shunt device, small gate
-xm6 bottom_in bottom_cascode bottom_drain VSS sky130_fd_pr__nfet_01v8_lvt w=11 l=0.35 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ cascode, fast source node
+* No input cascode: the shunt drain is the FVF input, so its V_DS is the bias below and not
+* what a cascode leaves of V_GS. The loop device xm4 gives up the headroom.
+xm5 bottom_in bottom_gate VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shunt, gm/Id 5 for noise, 56 uA peak
 xm7 bottom_gate bottom_follow bottom_in VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ follower, weak inversion
-xm8 bottom_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ I_B 12.5 uA
-xm9 bottom_out bottom_gate VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xm5
-xm10 Z bottom_cascode bottom_out VSS sky130_fd_pr__nfet_01v8_lvt w=11 l=0.35 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ output cascode
-* Without this capacitor the FVF loop has 39 degrees of margin.
+xm8 bottom_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9.6 l=2 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ I_B 8 uA at tt
+xm9 bottom_out bottom_gate VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xm5
+* Its gate is the follower's and it is wide, so the copy's V_DS stays near the shunt's.
+xm10 Z bottom_follow bottom_out VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ output cascode, weak inversion
 xc1 bottom_gate VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ loop compensation
 
 * BOTTOM BIAS
+* bottom_in = bottom_follow - V_GS(xm7) = I R: the replica cancels the follower's V_GS,
+* so the shunt V_DS is 0.53 V at tt, 0.41 V at ss_cold and 0.66 V at ff_hot.
 xm11 bottom_follow VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ bias 5 uA
-xr1 bottom_follow bottom_cascode VSS sky130_fd_pr__res_high_po w=0.35 l=45 $ sets Vds of xm6 and xm7
-xm12 bottom_cascode bottom_cascode VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ strong inversion, sets Vds of xm5
+xm12 bottom_follow bottom_follow bottom_rep VSS sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ replica of xm7, its current density
+xr1 bottom_rep VSS VSS sky130_fd_pr__res_high_po w=0.35 l=110 $ sets V_DS of xm5
 xm13 VSS bottom_follow VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ decoupling
-xm14 VSS bottom_cascode VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ decoupling
 
 * TOP FVF MIRROR
-* loop gain crossover near 270 MHz at tt, 57 degrees margin
-xm15 top_drain top_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ FVF shunt device, small gate
-xm16 top_in top_cascode top_drain VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ cascode, fast source node
-xm17 top_gate top_follow top_in VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ follower, weak inversion
-xm18 top_gate VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=2 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ I_B 12.5 uA, matches xm8
-xm19 top_out top_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copy of xm15
-* narrowed so its source sits at the source of xm16 despite the higher Vsd
-xm20 Z top_cascode top_out VDD sky130_fd_pr__pfet_01v8_lvt w=19 l=0.35 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ output cascode
-xc2 top_gate VDD sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ loop compensation
+* The pfet shunt's V_SG is too small at ff and 85 C to hold both its own V_DS and the
+* follower's, so the follower drain sits a level shift below the shunt gate. A resistor
+* shift (not a source follower) is used because it does not grow at -40 C, where the shunt
+* already needs 1 V of V_SG at the peak.
+xm15 top_in top_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ shunt, gm/Id 8.5 for noise, 58 uA peak
+xm17 top_shift top_follow top_in VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ follower, weak inversion
+xm18 top_shift VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.88 l=2 ad=0.8352 as=0.8352 pd=6.34 ps=6.34 $ I_B 8 uA at tt
+xm19 top_out top_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copy of xm15
+* Wide, so its V_SG moves little with the output current and the copy's V_SD tracks the shunt's.
+xm20 Z top_follow top_out VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 ad=58 as=58 pd=400.58 ps=400.58 $ output cascode
+xc2 top_shift VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ loop compensation on the high-impedance node
+
+* TOP LEVEL SHIFT
+* 4 uA through 94 kOhm: 0.39 V. The MIM bypasses it above 0.8 MHz so the loop sees no pole.
+* Its current enters the follower's drain, so it is kept small: its noise reaches Z.
+xm30 top_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ shift current 4 uA
+xr3 top_gate top_shift VSS sky130_fd_pr__res_high_po w=0.35 l=94 $ shift resistor
+xc4 top_gate top_shift sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF bypass
+xm31 top_shift VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.44 l=2 ad=0.4176 as=0.4176 pd=3.46 ps=3.46 $ returns the shift current
 
 * TOP BIAS
+* top_in = top_follow + V_SG(xm17) = VDD - I R, as on the bottom side: 0.52 V of shunt V_SD at tt.
 xm21 top_follow VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias 5 uA
-xr2 top_cascode top_follow VSS sky130_fd_pr__res_high_po w=0.35 l=40 $ sets Vsd of xm16 and xm17
-xm22 top_cascode top_cascode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ sets Vsd of xm15 near its edge
+xm22 top_follow top_follow top_rep VDD sky130_fd_pr__pfet_01v8_lvt w=18.38 l=0.35 ad=5.3302 as=5.3302 pd=37.34 ps=37.34 $ replica of xm17, its current density
+xr2 VDD top_rep VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ sets V_SD of xm15
 xm23 VDD top_follow VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ decoupling
-xm24 VDD top_cascode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ decoupling
+
+* WIRE LOAD ESTIMATES
+* Until the cell is drawn: a 60 x 80 um cell, metal1/2 at 0.15 fF/um.
+cw_x X VSS 8f $ wire load estimate: xm2 and xm4 sources to the pin, 50 um
+cw_y Y VSS 8f $ wire load estimate: xm1 and xm3 sources to the pin, 50 um
+cw_z Z VSS 9f $ wire load estimate: xm10 and xm20 drains to the pin, 60 um
+cw_top_in top_in VSS 6f $ wire load estimate: xm2, xm15 and xm17, 40 um
+cw_bottom_in bottom_in VSS 6f $ wire load estimate: xm4, xm5 and xm7, 40 um
+cw_top_gate top_gate VSS 6f $ wire load estimate: xm15 and xm19 gates, xm30, xr3 and xc4, 40 um
+cw_bottom_gate bottom_gate VSS 5f $ wire load estimate: xm5 and xm9 gates, xm7, xm8 and xc1, 30 um
+cw_top_shift top_shift VSS 5f $ wire load estimate: xm17, xm18, xm31, xr3, xc2 and xc4, 30 um
 .ends cccii
