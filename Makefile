@@ -43,7 +43,8 @@ crossings:
 	-signoff sim $(CROSSINGS) trim thd lpf startup stability conveyor --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/benches -j 2
 	-signoff sim $(CROSSINGS) trim --corner ss_cold,ff_hot --samples 0 --out build/crossings/trim -j 2
 	-signoff sim $(CROSSINGS) thd_code0 thd_code63 --corner ss_cold,ff_hot,$(CROSSING_CORNERS) --samples 0 --out build/crossings/codes -j 2
-	$(PYTHON) -m sikquad.crossings $(CROSSINGS) doc/crossings.md build/crossings/benches build/crossings/trim build/crossings/codes --command "make crossings"
+	-signoff sim $(CROSSINGS) margins --corner $(CROSSING_CORNERS) --samples 0 --schematic --out build/crossings/margins -j 2
+	$(PYTHON) -m sikquad.crossings $(CROSSINGS) doc/crossings.md build/crossings/benches build/crossings/trim build/crossings/codes build/crossings/margins --command "make crossings"
 
 # The drawn core: klayout.db script, GDS into build/gds (never committed)
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)

@@ -24,10 +24,11 @@ EXPECTED = {
     "startup": {"settle_us": 2},
     "stability": {"pm_deg": 2},
     "conveyor": {"rx_ohm": 1, "vds_src_mv": 2},
+    "margins": {"shunt_margin_mv": 1, "vds_src_min_mv_c32": 1, "vds_src_min_mv_c63": 1},
     "thd_code0": {"code": 1, "thd_pct": 2},
     "thd_code63": {"code": 1, "thd_pct": 2},
 }
-CROSSING_BENCHES = ("trim", "thd", "lpf", "startup", "stability", "conveyor")
+CROSSING_BENCHES = ("trim", "thd", "lpf", "startup", "stability", "conveyor", "margins")
 CODE_BENCHES = {"thd_code0": 0, "thd_code63": 63}
 CODE_CORNERS = ("ss_cold", "ff_hot")
 
@@ -35,7 +36,9 @@ CODE_CORNERS = ("ss_cold", "ff_hot")
 SAME_ROWS = {"thd_code0": "thd", "thd_code63": "thd"}
 
 # architecture budgets that no row holds
-BUDGETS = {("conveyor", "vds_src_mv"): ("I0 source and sink V_DS budget", 100.0, None, "mV")}
+BUDGETS = {("conveyor", "vds_src_mv"): ("I0 source and sink V_DS budget", 100.0, None, "mV"),
+           ("margins", "vds_src_min_mv_c63"): ("I0 source and sink V_DS budget at code 63", 100.0, None, "mV"),
+           ("margins", "shunt_margin_mv"): ("FVF shunt pairs V_DS - V_DSAT budget", 50.0, None, "mV")}
 
 
 class CrossingsError(RuntimeError):

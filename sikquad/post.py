@@ -158,7 +158,43 @@ def conveyor(folder, at=100e3, cap_at=10e6):
         print(f"c{port} = {_at(freq, admittance, cap_at).imag / (2 * math.pi * cap_at):.4g}")
 
 
-BENCHES = {"conveyor": conveyor, "lpf": lpf, "noise": noise, "startup": startup, "stability": stability}
+MARGIN_DEVICES = ("xm1", "xm2", "xm3", "xm4", "xm5", "xm7", "xm8", "xm9", "xm10", "xm15", "xm17", "xm18",
+                  "xm19", "xm20", "xm30", "xm31")
+SHUNT_PAIRS = ("xm5", "xm9", "xm15", "xm19")
+MARGIN_POINTS = ("n50", "rest", "p50")
+
+
+def device_margins(path, devices=MARGIN_DEVICES):
+    """V_DS - V_DSAT in volts of each device at X currents of -50, 0 and +50 uA.
+
+    The table holds v(X), V_SD of the I0 source, V_DS of the I0 sink, then V_DS and V_DSAT of each
+    device, every vector as an (x, y) column pair. Signs are dropped, so pfets read like nfets.
+    """
+    table = spice.read_table(path, 2 * (3 + 2 * len(devices)))
+    if table.shape[0] != len(MARGIN_POINTS):
+        raise spice.SpiceError(f"{path}: {table.shape[0]} sweep points, expected {len(MARGIN_POINTS)}")
+    values = table[:, 1::2]
+    sources = values[:, 1:3]
+    margins = {}
+    for k, device in enumerate(devices):
+        vds, vdsat = values[:, 3 + 2 * k], values[:, 4 + 2 * k]
+        margins[device] = np.abs(vds) - np.abs(vdsat)
+    return margins, sources
+
+
+def margins(folder):
+    least = math.inf
+    for code in (32, 63):
+        found, sources = device_margins(folder / f"margins_c{code}.txt")
+        for device, values in found.items():
+            for point, value in zip(MARGIN_POINTS, values):
+                print(f"margin_mv_c{code}_{device}_{point} = {value * 1e3:.1f}")
+        print(f"vds_src_min_mv_c{code} = {sources.min() * 1e3:.1f}")
+        least = min(least, min(found[device].min() for device in SHUNT_PAIRS))
+    print(f"shunt_margin_mv = {least * 1e3:.1f}")
+
+
+BENCHES = {"conveyor": conveyor, "margins": margins, "lpf": lpf, "noise": noise, "startup": startup, "stability": stability}
 
 
 def main(argv):

@@ -205,3 +205,65 @@ def test_startup_both_lines(tmp_path, capsys):
     post.startup(tmp_path)
     got = figures(capsys)
     assert got["settle_us"] == pytest.approx([0.5 * math.log(100), math.log(100)], rel=0.01)
+
+
+def write_margins(path, vds, vdsat, rows=3):
+    columns = []
+    sweep = np.linspace(-50e-6, 50e-6, rows)
+    for vector in [np.full(rows, 0.05), np.full(rows, 0.4), np.full(rows, 0.3)] + [
+            value for pair in zip(vds, vdsat) for value in pair]:
+        columns += [sweep, np.asarray(vector, dtype=float)]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_margins_known_and_worst_shunt(tmp_path, capsys):
+    devices = post.MARGIN_DEVICES
+    vds = [np.full(3, 0.5) for _ in devices]
+    vdsat = [np.full(3, 0.1) for _ in devices]
+    # a pfet reads negative; xm9 is worst at the +50 uA peak at code 32, xm15 at -50 uA at code 63
+    k9, k15 = devices.index("xm9"), devices.index("xm15")
+    vds[k15] = np.full(3, -0.5)
+    vdsat[k15] = np.full(3, -0.1)
+    vds32 = [v.copy() for v in vds]
+    vds32[k9] = np.array([0.5, 0.4, 0.17])
+    vds63 = [v.copy() for v in vds]
+    vds63[k15] = np.array([-0.19, -0.3, -0.5])
+    write_margins(tmp_path / "margins_c32.txt", vds32, vdsat)
+    write_margins(tmp_path / "margins_c63.txt", vds63, vdsat)
+    post.margins(tmp_path)
+    got = figures(capsys)
+    assert got["margin_mv_c32_xm9_p50"][0] == pytest.approx(70.0)
+    assert got["margin_mv_c32_xm9_n50"][0] == pytest.approx(400.0)
+    assert got["margin_mv_c63_xm15_n50"][0] == pytest.approx(90.0)
+    assert got["shunt_margin_mv"] == [pytest.approx(70.0)]
+    assert got["vds_src_min_mv_c32"][0] == pytest.approx(300.0)
+
+
+def test_margins_worst_in_either_file(tmp_path, capsys):
+    devices = post.MARGIN_DEVICES
+    vdsat = [np.full(3, 0.1) for _ in devices]
+    low = [np.full(3, 0.5) for _ in devices]
+    low[devices.index("xm5")] = np.array([0.5, 0.5, 0.13])
+    high = [np.full(3, 0.5) for _ in devices]
+    for first, second, name in ((low, high, "a"), (high, low, "b")):
+        folder = tmp_path / name
+        folder.mkdir()
+        write_margins(folder / "margins_c32.txt", first, vdsat)
+        write_margins(folder / "margins_c63.txt", second, vdsat)
+        post.margins(folder)
+        assert figures(capsys)["shunt_margin_mv"] == [pytest.approx(30.0)]
+
+
+def test_margins_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        post.margins(tmp_path)
+    devices = post.MARGIN_DEVICES
+    write_margins(tmp_path / "margins_c32.txt", [np.full(2, 0.5)] * len(devices),
+                  [np.full(2, 0.1)] * len(devices), rows=2)
+    write_margins(tmp_path / "margins_c63.txt", [np.full(3, 0.5)] * len(devices),
+                  [np.full(3, 0.1)] * len(devices))
+    with pytest.raises(spice.SpiceError):
+        post.margins(tmp_path)
+    (tmp_path / "margins_c32.txt").write_text("1 2 3\n")
+    with pytest.raises(spice.SpiceError):
+        post.margins(tmp_path)

@@ -1,0 +1,49 @@
+margins: one cccii at rest and at both 50 uA peaks, V_DS - V_DSAT of every device, codes 32 and 63
+.include benches/fixture.spice
+
+* SUPPLY, BIAS, SIGNAL GROUND: code 32 (T5 high) until altered
+vdd VDD 0 {vdd}
+vt5 T5 0 {vdd}
+vt4 T4 0 0
+vt3 T3 0 0
+vt2 T2 0 0
+vt1 T1 0 0
+vt0 T0 0 0
+xbias VDD 0 VBN VBP bias
+xtrim VDD 0 VBN VBP T0 T1 T2 T3 T4 T5 P1 N1 P2 N2 P3 N3 trim_mirror
+xref VDD 0 REF vref_div
+xvcm VDD 0 VBN REF VCM VCM vcm_amp
+
+* CONVEYOR UNDER TEST: X from the Norton source, Z into the output load
+xdut VDD 0 VCM X Z P1 N1 VBN VBP cccii
+iin VCM X dc 0
+xsource X VCM 0 source_impedance
+xload Z VCM 0 rload
+xadc Z VCM adc_capacitor
+
+* THE OTHER TWO TRIM OUTPUTS INTO CONVEYORS
+xcc_2 VDD 0 VCM VCM2 VCM P2 N2 VBN VBP cccii
+xcc_3 VDD 0 VCM VCM3 VCM P3 N3 VBN VBP cccii
+xr2 VCM2 VCM 0 sky130_fd_pr__res_high_po w=1 l=5 $ about 1.8 kOhm, an Rx-like X load
+xr3 VCM3 VCM 0 sky130_fd_pr__res_high_po w=1 l=5 $ about 1.8 kOhm, an Rx-like X load
+
+.control
+op
+let vdd_value = v(VDD)
+set vdd_value = $&vdd_value
+save all @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm5.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm7.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm7.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm8.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm9.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm9.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm10.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm10.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm15.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm15.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm17.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm17.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm18.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm18.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm19.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm19.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm20.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm20.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm30.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm30.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm31.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm31.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+
+* X CURRENT -50, 0 AND +50 uA, CODE 32
+dc iin -50u 50u 50u
+wrdata margins_c32.txt v(X)-v(VCM) v(VDD)-v(P1) v(N1) @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm5.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm7.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm7.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm8.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm9.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm9.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm10.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm10.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm15.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm15.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm17.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm17.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm18.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm18.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm19.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm19.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm20.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm20.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm30.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm30.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm31.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm31.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+
+* CODE 63
+alter vt4 dc = $vdd_value
+alter vt3 dc = $vdd_value
+alter vt2 dc = $vdd_value
+alter vt1 dc = $vdd_value
+alter vt0 dc = $vdd_value
+dc iin -50u 50u 50u
+wrdata margins_c63.txt v(X)-v(VCM) v(VDD)-v(P1) v(N1) @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm5.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm7.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm7.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm8.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm9.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm9.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm10.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm10.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm15.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm15.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm17.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm17.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm18.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm18.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm19.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm19.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm20.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm20.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm30.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm30.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm31.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm31.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+.endc
+.end
