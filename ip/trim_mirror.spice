@@ -16,10 +16,10 @@ xcasc gate_p gate_cn copy VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.5
 xpref32 gate_p gate_p VDD trim_mirror_p32 $ reference diode, 32 units
 
 * GATE BUS FILTERS
-* with the output gates (about 24 pF p side, 12 pF n side) each R puts a
-* 0.4 MHz pole on its bus; a larger R slows the start-up past 2 us
-xrfn gate_n gate_nf VSS sky130_fd_pr__res_high_po w=0.35 l=31.6 $ 30 kOhm
-xrfp gate_p gate_pf VSS sky130_fd_pr__res_high_po w=0.35 l=15.4 $ 15 kOhm
+* with the output gates (about 24 pF p side, 9 pF n side) each R puts a pole near
+* 1.5 MHz on its bus; 30 and 15 kOhm left the ss_cold start-up at 12 us
+xrfn gate_n gate_nf VSS sky130_fd_pr__res_high_po w=0.35 l=10.5 $ 10 kOhm
+xrfp gate_p gate_pf VSS sky130_fd_pr__res_high_po w=0.35 l=5.1 $ 5 kOhm
 
 * BIT INVERTERS AND GATE LINES
 * an off bit ties its p line to VDD and its n line to VSS
@@ -128,10 +128,10 @@ xnbit5_3 N3 gate_n5 VSS trim_mirror_n32 $ bit 5
 * UNIT DEVICES
 * equal instances only: wider kit devices do not scale in weak inversion
 .subckt trim_mirror_p1 D G VDD
-xm D G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/Id 17, saturated at 0.1 V
+xm D G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moderate inversion for noise
 .ends trim_mirror_p1
 .subckt trim_mirror_n1 D G VSS
-xm D G VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/Id 19, saturated at 0.1 V
+xm D G VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ moderate inversion for noise
 .ends trim_mirror_n1
 .subckt trim_mirror_p2 D G VDD
 xa D G VDD trim_mirror_p1
