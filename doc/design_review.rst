@@ -97,3 +97,56 @@ cases (R1 to R3). Each finding, its fix and the test or run that covers it are l
        three conveyors and the banks), with ammeters in one I0 source and one I0 sink, and prints
        both settling times.
      - ``startup`` bench.
+   * - R4
+     - The first landing at the crossings, trimmed at 27 C: THD 1.30 to 1.80% at ff and fs, 1.71 V,
+       85 C and 1.19% at ss, 1.71 V, -40 C with passives low; f0_temp +8.87% in the high range at
+       fs, 1.71 V, 85 C; the top FVF pair out of saturation at rest at ff, 1.71 V, 85 C, code 63.
+     - blocks thd, f0_temp
+     - The conveyor of R5. ``make crossings`` reruns every block's bench at each crossing and at
+       codes 0 and 63; the two worst crossings are corners of ``signoff/sikquad.toml``.
+     - ``make crossings`` (``doc/crossings.md``); the thd and trim rows at the two added corners.
+   * - R5
+     - THD 1.03% at tt: the top FVF shunt xm15 167 mV into triode at the 64 uA peak, with its copy
+       following the Z swing through the output cascode.
+     - blocks thd
+     - Input cascodes removed; each shunt's V_DS is a resistor drop under a replica of its
+       follower; the top follower drain sits a resistor level shift below the shunt gate; output
+       cascodes on the follower's gate. Every shunt pair keeps 66 mV or more of V_DS - V_DSAT at
+       rest and at both peaks, codes 32 and 63, over the corners and crossings.
+     - ``margins`` bench (``shunt_margin_mv``, run on the schematic by ``make crossings``); thd row.
+   * - R6
+     - Noise 89.5 uV at tt against 78.4 uV for 58 dB: shunts and I_B sources at gm/Id 9 to 11, the
+       trim bus resistors.
+     - blocks snr
+     - Shunts at gm/Id 5 (n) and 8.5 (p), I_B 8 uA, the level-shift current kept at 4 uA; trim
+       units in moderate inversion and a faster bus.
+     - ``noise`` bench shares; snr row.
+   * - R7
+     - Mismatch sample 2 at 1.99%: cc_b's top-mirror HD2 no longer cancels against cc_a's.
+     - blocks thd over samples
+     - The shunts out of triode (R5); the shunt pairs in common centroid in the drawn cccii.
+     - thd row with ten samples.
+   * - R8
+     - The stopband floors 15 to 25 dB above an ideal biquad from 40 to 300 MHz; the row reads one
+       frequency.
+     - misleads the user
+     - The floor is VCM ripple reaching cc_b through its I0 lines, which follow Y (VCM) and charge
+       the trim mirror's output capacitance. The lpf bench prints the least attenuation from
+       10 f0 to 300 MHz in both ranges, held to 35 dB by a row of the project's configuration.
+     - ``lpf`` bench (``stop_min_db``), row stopband.
+   * - R9
+     - cc_in's R_in moves 1.06 to 1.86 kOhm over +-50 uA, so the input split against 20 kOhm adds
+       HD2.
+     - moves thd
+     - No separate cc_in sizing: the three conveyors stay one drawn cell, and THD holds with the
+       shared Rx. The conveyor bench prints Rx.
+     - thd row; ``conveyor`` bench (``rx_ohm``).
+   * - R10
+     - No schematic carried wire loads; the stability bench loaded the buffer with resistors; the
+       buffer's current and \|Z\| were printed by no bench.
+     - rows judged on an incomplete netlist
+     - Marked wire-load estimates on every undrawn cell and on IN, A, B, IOUT, OUT, VCM, the bias
+       and I0 lines. The top level is split into ``sikquad_core`` and its bias and signal ground,
+       so the stability bench loads vcm_amp with the whole filter and prints ``zvcm_ohm`` at
+       20 MHz; the thd bench prints ``vcm_peak_ua``.
+     - every bench; ``stability`` and ``thd`` benches.
