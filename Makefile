@@ -53,6 +53,7 @@ LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 layout:
 	$(LAYOUT_PYTHON) layout/draw.py
 
-# Picture of the drawn trim_mirror (generated; commit the PNG with this rule)
+# Pictures of the drawn cells (generated; commit the PNGs with this rule)
 layout-png: layout
 	$(LAYOUT_PYTHON) layout/png.py build/gds/trim_mirror.gds doc/trim_mirror_layout.png
+	$(LAYOUT_PYTHON) layout/png.py build/gds/cccii.gds doc/cccii_layout.png

@@ -56,14 +56,4 @@ xm22 top_follow top_follow top_rep VDD sky130_fd_pr__pfet_01v8_lvt w=18.38 l=0.3
 xr2 VDD top_rep VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ sets V_SD of xm15
 xm23 VDD top_follow VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ decoupling
 
-* WIRE LOAD ESTIMATES
-* Until the cell is drawn: a 60 x 80 um cell, metal1/2 at 0.15 fF/um.
-cw_x X VSS 8f $ wire load estimate: xm2 and xm4 sources to the pin, 50 um
-cw_y Y VSS 8f $ wire load estimate: xm1 and xm3 sources to the pin, 50 um
-cw_z Z VSS 9f $ wire load estimate: xm10 and xm20 drains to the pin, 60 um
-cw_top_in top_in VSS 6f $ wire load estimate: xm2, xm15 and xm17, 40 um
-cw_bottom_in bottom_in VSS 6f $ wire load estimate: xm4, xm5 and xm7, 40 um
-cw_top_gate top_gate VSS 6f $ wire load estimate: xm15 and xm19 gates, xm30, xr3 and xc4, 40 um
-cw_bottom_gate bottom_gate VSS 5f $ wire load estimate: xm5 and xm9 gates, xm7, xm8 and xc1, 30 um
-cw_top_shift top_shift VSS 5f $ wire load estimate: xm17, xm18, xm31, xr3, xc2 and xc4, 30 um
 .ends cccii

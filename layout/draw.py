@@ -5,7 +5,7 @@
 Devices are drawn in rows. A row's S/D columns and gates on its rail (the tap net) strap to
 the tap row on one side; all other terminals rise on met1 into the channel on the other side,
 where each net is a met2 track. Tracks run right to one met1 spine per net; ports are
-labelled on the spines.
+labelled on the spines. MIMs stand right of the spines, each plate joined to its spine on met2.
 """
 import math
 import os
@@ -14,7 +14,7 @@ import sys
 import klayout.db as db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-DRAWN = ["trim_mirror"]
+DRAWN = ["trim_mirror", "cccii"]
 
 LAYERS = {
     "diff": (65, 20), "tap": (65, 44), "nwell": (64, 20), "dnwell": (64, 18),
@@ -39,6 +39,12 @@ RING = 0.41       # guard ring column width
 MARGIN = 0.30     # channel top and bottom
 SPINE = 0.60      # spine pitch
 GRID = 0.005
+RES_PITCH = 1.00  # segments of a resistor bank: psdm 0.38 apart
+RISER = 0.45      # met1 riser pitch beside a resistor bank
+# tap edge to tap edge: nwells of two nets 1.27 apart; a deep n-well 4.5 from other n-well
+GAPS = {("p", "p"): 1.7, ("p", "iso"): 6.05, ("iso", "p"): 6.05, ("iso", "n"): 2.1, ("n", "iso"): 2.1,
+        ("iso", "iso"): 9.0}
+WELL_GAP = {"p": 1.7, "iso": 1.5}   # side by side: nwells 1.27 apart; p-wells 0.84 of n-well between
 
 
 def snap(v):
@@ -106,8 +112,9 @@ class Drawing:
         pitch = size + space
         nx = max(1, int((x1 - x0 - 2 * inset - size) / pitch + 1e-6) + 1)
         ny = max(1, int((y1 - y0 - 2 * inset - size) / pitch + 1e-6) + 1)
-        cx0 = (x0 + x1) / 2 - (nx - 1) * pitch / 2
-        cy0 = (y0 + y1) / 2 - (ny - 1) * pitch / 2
+        # the first cut on the grid, so that rounding never narrows a space
+        cx0 = snap((x0 + x1) / 2 - (nx - 1) * pitch / 2)
+        cy0 = snap((y0 + y1) / 2 - (ny - 1) * pitch / 2)
         for i in range(nx):
             for j in range(ny):
                 cx, cy = snap(cx0 + i * pitch), snap(cy0 + j * pitch)
@@ -177,6 +184,49 @@ class Finger:
         self.left, self.gate, self.right, self.w, self.l = left, gate, right, w, l
 
 
+class Bank:
+    """res_high_po devices, each as `n` series segments, stacked at RES_PITCH and joined by met1
+    at alternate ends (each extra pair of heads adds 590 Ohm in res_high_po_0p35, 0.5% of
+    xr1). Terminals other than the first rise beside the bank."""
+
+    def __init__(self, parts):
+        self.parts = []
+        for dev, n in parts:
+            assert n % 2 == 0, dev.name
+            self.parts.append((dev, n, snap(dev.l / n)))
+        self.rw = parts[0][0].w
+        count = sum(n for _, n, _ in self.parts)
+        self.w = (count - 1) * RES_PITCH + self.rw
+        self.risers = 2 * len(self.parts) - 1
+        self.length = self.risers * RISER + 0.2 + 2 * 2.08 + max(seg for _, _, seg in self.parts)
+
+    def terminals(self, x):
+        """(x, net) of each terminal's vertical; x is where the bank's footprint starts."""
+        x0 = x + self.risers * RISER + 0.2
+        nets = [n for dev, _, _ in self.parts for n in dev.nets[:2]]
+        return [(x0 + 1.08, nets[0])] + [(x0 - (i + 1) * RISER, net) for i, net in enumerate(nets[1:])]
+
+    def draw(self, d, x, yc, face, track_y):
+        x0 = x + self.risers * RISER + 0.2
+        ups = self.terminals(x)
+        k, ends = 0, []
+        for dev, n, seg in self.parts:
+            heads = []
+            for i in range(n):
+                yk = yc - face * k * RES_PITCH
+                heads.append((d.resistor(x0, yk, self.rw, seg, face), yk - face * self.rw / 2))
+                k += 1
+            for i in range(n - 1):
+                hx = heads[i][0][1 if i % 2 == 0 else 0]
+                d.box("met1", hx - 0.25, heads[i][1] - 0.13, hx + 0.25, heads[i + 1][1] + 0.13)
+            ends += [heads[0], heads[-1]]
+        for i, ((ux, net), (hxs, ym)) in enumerate(zip(ups, ends)):
+            if i:
+                d.box("met1", ux - M1W / 2, ym - 0.13, hxs[0], ym + 0.13)
+            d.box("met1", ux - M1W / 2, ym, ux + M1W / 2, track_y[net] - face * 0.16)
+            d.via1(ux, track_y[net])
+
+
 class Row:
     """Fingers (or resistors) in a row; face +1 puts the channel above the row."""
 
@@ -222,6 +272,10 @@ class Row:
         for r in self.resistors:
             head = 2.08
             self.heads.append((x, r))
+            if isinstance(r, Bank):
+                self.up += r.terminals(x)
+                x += r.length + 2.0
+                continue
             self.up += [(x + 1.08, r.nets[0]), (x + head + r.l + 1.0, r.nets[1])]
             x += 2 * head + r.l + 2.0
         self.x1 = x - (2.0 if self.resistors else 0.0)
@@ -232,6 +286,9 @@ class Row:
             return yc + face * t
 
         for (x, r) in self.heads:
+            if isinstance(r, Bank):
+                r.draw(d, x, y(0), face, track_y)
+                continue
             d.resistor(x, y(0), r.w, r.l, face)
             for hx, net in ((x + 1.08, r.nets[0]), (x + 2.08 + r.l + 1.0, r.nets[1])):
                 d.box("met1", hx - M1W / 2, y(-r.w / 2), hx + M1W / 2, track_y[net] - face * 0.16)
@@ -292,22 +349,52 @@ def channel(upper, lower):
 
 class Region:
     """Rows in one well: kind "p" (pfets in n-well, n-taps), "n" (nfets on the substrate) or
-    "iso" (nfets in an isolated p-well: deep n-well with an n-well ring tied to `ring_net`)."""
+    "iso" (nfets in an isolated p-well: deep n-well with an n-well ring tied to `ring_net`).
+    A region whose one row is a Wells has a well for each of its rows."""
 
     def __init__(self, kind, rail, rows, ring_net=None):
         self.kind, self.rail, self.rows, self.ring_net = kind, rail, rows, ring_net
+        self.wells = isinstance(rows[0], Wells)
 
 
-def draw_cell(name, regions, ports):
+class Wells:
+    """Rows side by side, each in its own well tied to its rail: pfets in n-wells WELL_GAP apart,
+    or nfets in p-wells that share one deep n-well, with a bar of the n-well ring between them.
+    Each well's rail rises from its lower tap row to a track of the channel."""
+
+    def __init__(self, kind, rows):
+        x = 0.0
+        self.rows = []
+        for rail, fingers in rows:
+            row = Row("p" if kind == "p" else "n", rail, fingers, x0=x)
+            self.rows.append(row)
+            x = row.x1 + 2 * (D_TAP + RING) + WELL_GAP[kind]
+        self.x1 = self.rows[-1].x1
+        self.height = max(r.height for r in self.rows)
+        self.risers = [(r.x1 + 0.35, r.rail) for r in self.rows]
+        self.up = [u for r in self.rows for u in r.up] + self.risers
+
+    def spans(self):
+        return [(r.rail, r.x0 - D_TAP - RING, r.x1 + D_TAP + RING) for r in self.rows]
+
+    def draw(self, d, yc, face, y_tap, track_y):
+        for r in self.rows:
+            r.draw(d, yc, face, y_tap, track_y)
+
+
+def draw_cell(name, regions, ports, mims=()):
     d = Drawing(name)
     x_left = -RING - D_TAP
     x_field = max(max(r.x1 for r in reg.rows if r) + (3.5 if reg.kind == "iso" else 0.0) for reg in regions) + D_TAP + RING + 1.5
     tracks, rails = {}, []       # net -> [(y, x_first)], [(net, y, x_end)]
     y = 0.0
-    for reg in regions:
+    for k, reg in enumerate(regions):
+        if k:
+            y -= GAPS.get((regions[k - 1].kind, reg.kind), 1.5)
         x_right = max(r.x1 for r in reg.rows if r) + D_TAP + RING
         tap_kind = "n" if reg.kind == "p" else "p"
         pairs = [reg.rows[i:i + 2] + [None] * (2 - len(reg.rows[i:i + 2])) for i in range(0, len(reg.rows), 2)]
+        assert not reg.wells or len(reg.rows) == 2 and reg.rows[1] is None, "a Wells row faces no other"
         top = y
         tap_ys = [y - TAPH / 2]
         for upper, lower in pairs:
@@ -332,28 +419,52 @@ def draw_cell(name, regions, ports):
                 xs = [x for r in (upper, lower) if r for x, m in r.up if m == n]
                 for ty in ys:
                     tracks.setdefault(n, []).append((ty, min(xs) - 0.2))
+            if reg.wells:
+                for x, net in upper.risers:
+                    d.box("met1", x - M1W / 2, next_tap, x + M1W / 2, upper_y[net] + 0.16)
+                    d.via1(x, upper_y[net])
             tap_ys.append(next_tap)
         bottom = tap_ys[-1] - TAPH / 2
-        for ty in tap_ys:
-            d.tap_strip(tap_kind, x_left, ty - TAPH / 2, x_right, ty + TAPH / 2)
-            rails.append((reg.rail, ty, x_right))
-        for xr in (x_left, x_right - RING):
-            for a, b in zip(tap_ys[:-1], tap_ys[1:]):
-                d.tap_strip(tap_kind, xr, b + TAPH / 2 - 0.01, xr + RING, a - TAPH / 2 + 0.01, metal=False)
-        if reg.kind == "p":
-            d.box("nwell", x_left - 0.18, bottom - 0.18, x_right + 0.18, top + 0.18)
+        spans = reg.rows[0].spans() if reg.wells else [(reg.rail, x_left, x_right)]
+        for rail, xl, xr in spans:
+            for ty in tap_ys:
+                d.tap_strip(tap_kind, xl, ty - TAPH / 2, xr, ty + TAPH / 2)
+                if not reg.wells:
+                    rails.append((rail, ty, xr))
+            for xc in (xl, xr - RING):
+                for a, b in zip(tap_ys[:-1], tap_ys[1:]):
+                    d.tap_strip(tap_kind, xc, b + TAPH / 2 - 0.01, xc + RING, a - TAPH / 2 + 0.01, metal=False)
+            if reg.kind == "p":
+                d.box("nwell", xl - 0.18, bottom - 0.18, xr + 0.18, top + 0.18)
         if reg.kind == "iso":
             outer = 1.33
-            d.box("dnwell", x_left - outer, bottom - outer, x_right + outer, top + outer)
-            for (a, b, c, e) in ring_boxes(x_left - outer - 0.4, bottom - outer - 0.4, x_right + outer + 0.4, top + outer + 0.4, 1.43):
+            xl, xr = spans[0][1], spans[-1][2]
+            d.box("dnwell", xl - outer, bottom - outer, xr + outer, top + outer)
+            ring = (xl - outer - 0.4, bottom - outer - 0.4, xr + outer + 0.4, top + outer + 0.4)
+            for (a, b, c, e) in ring_boxes(*ring, 1.43):
                 d.box("nwell", a, b, c, e)
-            ring_tap = ring_boxes(x_left - outer + 0.1, bottom - outer + 0.1, x_right + outer - 0.1, top + outer - 0.1, TAPH)
+            # a bar of the ring between neighbouring p-wells
+            for (_, _, xr0), (_, xl1, _) in zip(spans[:-1], spans[1:]):
+                d.box("nwell", xr0 + 0.3, ring[1], xl1 - 0.3, ring[3])
+            ring_tap = ring_boxes(xl - outer + 0.1, bottom - outer + 0.1, xr + outer - 0.1, top + outer - 0.1, TAPH)
             for i, (a, b, c, e) in enumerate(ring_tap):
                 d.tap_strip("n", a, b + (0.0 if i < 2 else TAPH), c, e - (0.0 if i < 2 else TAPH), metal=i < 2)
-            rails.append((reg.ring_net, top + outer - 0.1 - TAPH / 2, x_right))
-            bottom -= outer + 0.4
-            top += outer + 0.4
-        y = bottom - (1.5 if reg.kind != "iso" else 3.0)
+            rails.append((reg.ring_net, top + outer - 0.1 - TAPH / 2, xr))
+        y = bottom
+    y -= 1.5
+
+    # MIMS: stacked right of the spines; each plate reaches its spine by met2 at a height where the
+    # spine field has no met2
+    busy = [ty for pts in tracks.values() for ty, _ in pts] + [ty for _, ty, _ in rails]
+    links, y_mim = [], 0.0
+    for cap in mims:
+        w, l = cap.w, cap.l
+        for net in cap.nets[:2]:
+            free = [snap(y_mim - 0.3 - 0.05 * i) for i in range(int((l - 0.6) / 0.05) + 1)]
+            # a met3 island 1.2 from the bottom plate's tongue
+            ly = next(v for v in free if all(abs(v - b) > 0.45 for b in busy) and all(abs(v - u) > 1.85 for _, u, _ in links))
+            links.append((net, ly, cap))
+        y_mim -= l + 3.0
 
     # SPINES: one met1 column per net, the rails' first
     wanted = {}
@@ -361,6 +472,8 @@ def draw_cell(name, regions, ports):
         wanted.setdefault(n, []).extend(ty for ty, _ in pts)
     for n, ty, _ in rails:
         wanted.setdefault(n, []).append(ty)
+    for n, ly, _ in links:
+        wanted.setdefault(n, []).append(ly)
     rail_nets = list(dict.fromkeys(n for n, _, _ in rails))
     columns, spine_x = [], {}
     for group in (rail_nets, sorted((n for n in wanted if n not in rail_nets), key=lambda n: -max(wanted[n]))):
@@ -385,6 +498,27 @@ def draw_cell(name, regions, ports):
         d.via1(x_right + 0.6, ty)
         d.box("met2", x_right + 0.44, ty - 0.13, spine_x[n] + 0.16, ty + 0.13)
         d.via1(spine_x[n], ty)
+    x_mim = x_field + len(columns) * SPINE + 4.0
+    y_mim = 0.0
+    for cap in mims:
+        d.mim(x_mim, y_mim - cap.l, cap.w, cap.l)
+        for net, ly, c in links:
+            if c is not cap:
+                continue
+            xv = x_mim - 3.3
+            if net == cap.nets[0]:
+                # top plate: met4 out to a met3 island 1.34 from the MIM (Magic's capm.11)
+                d.box("met4", x_mim - 2.9, ly - 0.3, x_mim + 0.4, ly + 0.3)
+                d.box("via3", x_mim - 2.7, ly - 0.1, x_mim - 2.5, ly + 0.1)
+                d.box("met3", x_mim - 3.6, ly - 0.3, x_mim - 2.4, ly + 0.3)
+            else:
+                # bottom plate: a met3 tongue
+                d.box("met3", x_mim - 3.6, ly - 0.3, x_mim, ly + 0.3)
+            d.box("via2", xv - 0.1, ly - 0.1, xv + 0.1, ly + 0.1)
+            d.box("met2", xv - 0.2, ly - 0.15, xv + 0.2, ly + 0.15)
+            d.box("met2", spine_x[net] - 0.16, ly - 0.13, xv, ly + 0.13)
+            d.via1(spine_x[net], ly)
+        y_mim -= cap.l + 3.0
     # PORTS
     x_free = x_field + len(columns) * SPINE
     for p in ports:
@@ -536,6 +670,58 @@ def trim_mirror(devices, ports):
     if len(n_list) % 2:
         n_list.append(None)
     return draw_cell("trim_mirror", [Region("p", "VDD", p_list), Region("n", "VSS", n_list)], ports)
+
+
+def split(dev, nf, share=1):
+    """A device (or its share) as nf fingers; Row.plan turns them to share their columns."""
+    w = snap(dev.w / share / nf)
+    return [Finger(dev.nets[2], dev.nets[1], dev.nets[0], w, dev.l) for _ in range(nf)]
+
+
+def dummies(fingers, rail):
+    f = fingers[0]
+    return [Finger(rail, rail, rail, f.w, f.l)] + fingers + [Finger(rail, rail, rail, f.w, f.l)]
+
+
+def centroid(a, b, nf, rail):
+    """Two devices in A B B A: each as nf fingers, in drain-sharing pairs where nf allows."""
+    fa, fb = split(a, nf), split(b, nf)
+    unit = 2 if nf % 4 == 0 else 1
+    order = []
+    while fa:
+        order += fa[:unit] + fb[:2 * unit] + fa[unit:2 * unit]
+        fa, fb = fa[2 * unit:], fb[2 * unit:]
+    return dummies(order, rail)
+
+
+def cccii(devices, ports):
+    dev = {d.name: d for d in devices}
+    # The loop pairs have bodies Y and X: each half-device gets its own well, in the order
+    # Y X X Y along the row (the two X halves share one well), so that both devices of a pair
+    # have their centroid at the row's centre. Side by side, because the wells of one row
+    # share the row's channel and tap rows: n-wells 1.27 apart, and the loop nfets' p-wells
+    # in one deep n-well with bars of its ring between them (6.3 um between deep n-wells).
+    loop_p = Wells("p", [("Y", dummies(split(dev["xm3"], 6, 2), "Y")),
+                         ("X", dummies(split(dev["xm4"], 12), "X")),
+                         ("Y", dummies(split(dev["xm3"], 6, 2), "Y"))])
+    loop_n = Wells("iso", [("Y", dummies(split(dev["xm1"], 4, 2), "Y")),
+                           ("X", dummies(split(dev["xm2"], 8), "X")),
+                           ("Y", dummies(split(dev["xm1"], 4, 2), "Y"))])
+    vdd = [Row("p", "VDD", split(dev["xm8"], 2) + split(dev["xm11"], 2) + split(dev["xm30"], 1)
+               + split(dev["xm23"], 2)),
+           Row("p", "VDD", centroid(dev["xm15"], dev["xm19"], 4, "VDD") + split(dev["xm17"], 6)
+               + split(dev["xm22"], 4)),
+           Row("p", "VDD", split(dev["xm20"], 40)),
+           None]
+    vss = [Row("n", "VSS", split(dev["xm10"], 16) + split(dev["xm7"], 2) + split(dev["xm13"], 2)),
+           Row("n", "VSS", centroid(dev["xm5"], dev["xm9"], 2, "VSS") + split(dev["xm12"], 2)
+               + split(dev["xm18"], 1) + split(dev["xm21"], 1) + split(dev["xm31"], 1)),
+           Row("n", "VSS", resistors=[Bank([(dev["xr1"], 4), (dev["xr2"], 4), (dev["xr3"], 4)])]),
+           None]
+    regions = [Region("p", "VDD", vdd), Region("p", None, [loop_p, None]),
+               Region("iso", None, [loop_n, None], ring_net="VDD"), Region("n", "VSS", vss)]
+    mims = [dev["xc4"], dev["xc2"], dev["xc1"]]
+    return draw_cell("cccii", regions, ports, mims)
 
 
 def main(cells):

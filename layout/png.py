@@ -1,4 +1,4 @@
-"""Picture of a drawn cell: diffusion, poly, met1 and met2 only, solid fills.
+"""Picture of a drawn cell: wells, diffusion, poly, met1, met2 and MIM plates only, solid fills.
 
     $PYTHON_EXE layout/png.py build/gds/trim_mirror.gds doc/trim_mirror_layout.png
 """
@@ -7,9 +7,9 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-SHOWN = [((64, 20), 0x3a5f3a, "nwell"), ((65, 20), 0x4caf50, "diff"), ((65, 44), 0xd4b106, "tap"),
+SHOWN = [((64, 18), 0x8fa98f, "dnwell"), ((64, 20), 0x3a5f3a, "nwell"), ((65, 20), 0x4caf50, "diff"), ((65, 44), 0xd4b106, "tap"),
          ((66, 20), 0xd32f2f, "poly"), ((86, 20), 0x8d6e63, "rpm"), ((68, 20), 0x3f6fd8, "met1"),
-         ((69, 20), 0xe040fb, "met2")]
+         ((69, 20), 0xe040fb, "met2"), ((89, 44), 0xb0b0b0, "capm")]
 
 
 def main(gds, png):
