@@ -1,12 +1,13 @@
 PYTHON ?= python3
 CONFIG := signoff/sikquad.toml
+CONFIGS := signoff/trim_mirror.toml signoff/cccii.toml signoff/sikquad.toml
 
 .PHONY: all trim test unit signoff plots review-f1 clean
 
 # Production trim at tt, then f0, Q, -3 dB frequency and THD of the trimmed part
 all: trim
 
-trim:
+trim: layout
 	signoff sim $(CONFIG) trim --corner tt --samples 0
 	signoff sim $(CONFIG) lpf --corner tt
 	signoff sim $(CONFIG) thd --corner tt --samples 0
@@ -17,19 +18,20 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# Every configuration, whole; the drawn cells are drawn first
+signoff: layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build
 
 # Datasheet plot (generated; commit the PNG with this rule)
-plots:
+plots: layout
 	signoff sim $(CONFIG) trim --corner tt --samples 0
 	$(PYTHON) -m sikquad.plots build/signoff/sikquad.sim.trim doc/response.png
 
 # Design review F1: stopband with 100 Ohm in series with VCM's buffer, at the three corners
-review-f1:
+review-f1: layout
 	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) lpf_vcm100 --corner $$corner; done
 
 # Crossings outside the locked corners, recorded in doc/crossings.md (signoff sim exits non-zero on a
@@ -38,7 +40,7 @@ CROSSINGS := crossings/sikquad_crossings.toml
 CROSSING_CORNERS := ss_cold_rc_low,ff_hot_lv_rc_low,ff_hot_lv_rc_high,sf_cold_lv,fs_hot_lv
 
 .PHONY: crossings
-crossings:
+crossings: layout
 	rm -rf build/crossings
 	-signoff sim $(CROSSINGS) trim thd lpf startup stability conveyor --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/benches -j 2
 	-signoff sim $(CROSSINGS) trim --corner ss_cold,ff_hot --samples 0 --out build/crossings/trim -j 2

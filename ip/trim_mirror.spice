@@ -2,10 +2,10 @@
 * VBN is not used: both sides are derived from VBP so that P and N share one current
 
 * N REFERENCE
-* two VBP copies give 10.4 uA into 32 units, 0.325 uA a unit
+* two VBP copies give 11.2 uA into 32 units, 0.35 uA a unit
 * reference units = (N0 + 32) x 10 uA / 16 uA, so they change with N0
-xfeed1 gate_cn VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.25 l=2 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ VBP reference copy, 4% over the bias to centre f0
-xfeed2 gate_cn VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.25 l=2 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ VBP reference copy, 4% over the bias to centre f0
+xfeed1 gate_cn VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.72 l=2 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ VBP reference copy, 12% over the bias to centre f0 on the drawn conveyor
+xfeed2 gate_cn VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.72 l=2 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ VBP reference copy, 12% over the bias to centre f0 on the drawn conveyor
 xcasr gate_cn gate_cn gate_n VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the density of xcasc
 xnref32 gate_n gate_n VSS trim_mirror_n32 $ reference diode, 32 units
 
