@@ -1,8 +1,9 @@
 .subckt capbank2 VDD VSS TOP BOT RANGE
 * UNIT SIZE
-* Sides set so that f0_hi = 4.00 f0_lo in the whole filter at tt, with the switch and wire
-* loads (lpf bench at code 32: 1.954 and 7.80 MHz).
-.param fixed_side=63.33 switched_side=61.58
+* Sides set on the drawn conveyor, with the switch and wire loads, for f0_hi about 1% above
+* 4 f0_lo at 27 C: the high range falls about 1% more than the low range at -40 C, so its
+* error is split between f0_trim_hi at 27 C and f0_temp at -40 C.
+.param fixed_side=63.7 switched_side=61.46
 
 * FIXED PART, ALWAYS ON
 xcf1 TOP BOT sky130_fd_pr__cap_mim_m3_1 w={fixed_side} l={fixed_side} $ C2 high range, two units
