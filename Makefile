@@ -37,15 +37,16 @@ review-f1: layout
 # Crossings outside the locked corners, recorded in doc/crossings.md (signoff sim exits non-zero on a
 # missed row, which is recorded there, so its status is not checked here)
 CROSSINGS := crossings/sikquad_crossings.toml
+JOBS ?= 4
 CROSSING_CORNERS := ss_cold_rc_low,ff_hot_lv_rc_low,ff_hot_lv_rc_high,sf_cold_lv,fs_hot_lv
 
 .PHONY: crossings
 crossings: layout
 	rm -rf build/crossings
-	-signoff sim $(CROSSINGS) trim thd lpf startup stability conveyor --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/benches -j 2
-	-signoff sim $(CROSSINGS) trim --corner ss_cold,ff_hot --samples 0 --out build/crossings/trim -j 2
-	-signoff sim $(CROSSINGS) thd_code0 thd_code63 --corner ss_cold,ff_hot,$(CROSSING_CORNERS) --samples 0 --out build/crossings/codes -j 2
-	-signoff sim $(CROSSINGS) margins --corner $(CROSSING_CORNERS) --samples 0 --schematic --out build/crossings/margins -j 2
+	-signoff sim $(CROSSINGS) trim thd lpf startup stability conveyor --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/benches -j $(JOBS)
+	-signoff sim $(CROSSINGS) trim --corner ss_cold,ff_hot --samples 0 --out build/crossings/trim -j $(JOBS)
+	-signoff sim $(CROSSINGS) thd_code0 thd_code63 --corner ss_cold,ff_hot,$(CROSSING_CORNERS) --samples 0 --out build/crossings/codes -j $(JOBS)
+	-signoff sim $(CROSSINGS) margins --corner $(CROSSING_CORNERS) --samples 0 --schematic --out build/crossings/margins -j $(JOBS)
 	$(PYTHON) -m sikquad.crossings $(CROSSINGS) doc/crossings.md build/crossings/benches build/crossings/trim build/crossings/codes build/crossings/margins --command "make crossings"
 
 # The drawn core: klayout.db script, GDS into build/gds (never committed)
