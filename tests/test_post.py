@@ -4,21 +4,7 @@ import numpy as np
 import pytest
 
 from sikquad import measure, post, spice
-
-
-def write_ac(path, freq, *vectors):
-    columns = []
-    for vector in vectors:
-        columns += [freq, vector.real, freq, vector.imag]
-    np.savetxt(path, np.column_stack(columns))
-
-
-def figures(capsys):
-    found = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, value = line.split(" = ")
-        found.setdefault(name, []).append(float(value))
-    return found
+from support import figures, write_ac
 
 
 FREQ = np.geomspace(1e4, 3e8, 300)

@@ -4,24 +4,10 @@ import numpy as np
 import pytest
 
 from sikquad import measure, post, spice
+from support import figures, write_ac
 
 FREQ = np.geomspace(1e2, 1e9, 281)
 S = 2j * np.pi * FREQ
-
-
-def write_ac(path, freq, *vectors):
-    columns = []
-    for vector in vectors:
-        columns += [freq, vector.real, freq, vector.imag]
-    np.savetxt(path, np.column_stack(columns))
-
-
-def figures(capsys):
-    found = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, value = line.split(" = ")
-        found.setdefault(name, []).append(float(value))
-    return found
 
 
 def two_pole_loop(gain, f1, f2):
