@@ -128,7 +128,7 @@ xnbit5_3 N3 gate_n5 VSS trim_mirror_n32 $ bit 5
 * UNIT DEVICES
 * equal instances only: wider kit devices do not scale in weak inversion
 .subckt trim_mirror_p1 D G VDD
-xm D G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moderate inversion for noise
+xm D G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/Id 17; w = 4, l = 4 settled 9 us late at sf, -40 C
 .ends trim_mirror_p1
 .subckt trim_mirror_n1 D G VSS
 xm D G VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ moderate inversion for noise

@@ -132,6 +132,12 @@ def run_folders(roots, bench, corner, temps=None):
         found += hits
     if temps is not None and not found:
         return run_folders(roots, bench, corner)
+    if temps is None and not found:
+        # rows with one `at` temperature run the bench only there (spec/BENCH/CORNER_temp_T)
+        found = [f for r in roots for f in sorted((pathlib.Path(r) / "spec" / bench).glob(f"{corner}_temp_*"))
+                 if f.is_dir()]
+        if len(found) > 1:
+            raise CrossingsError(f"{bench} at {corner} ran at more than one temperature: {found}")
     if len(found) != len(names):
         raise CrossingsError(f"no run of {bench} at {corner}" + (f" at {temps} C" if temps else ""))
     return found

@@ -138,3 +138,13 @@ def test_shunt_margin_budget_is_judged(tmp_path):
     assert len(low) == 1 and low[0].missed
     high = [e for e in found if e.bench == "margins" and e.figure == "vds_src_min_mv_c32"]
     assert len(high) == 1 and not high[0].missed
+
+
+def test_run_at_one_temperature_is_found_and_two_fail(tmp_path):
+    (tmp_path / "spec/trim/fs_hot_lv_temp_27").mkdir(parents=True)
+    assert crossings.run_folders([str(tmp_path)], "trim", "fs_hot_lv") == [tmp_path / "spec/trim/fs_hot_lv_temp_27"]
+    (tmp_path / "spec/trim/fs_hot_lv_temp_85").mkdir(parents=True)
+    with pytest.raises(crossings.CrossingsError):
+        crossings.run_folders([str(tmp_path)], "trim", "fs_hot_lv")
+    with pytest.raises(crossings.CrossingsError):
+        crossings.run_folders([str(tmp_path)], "trim", "sf_cold_lv")

@@ -160,11 +160,14 @@ at 4 uA (10.6 uV).
 
 ## SNR, attempts 2 and 3
 Attempt 2, the conveyor above (shunts at gm/Id 5 and 8.5, I_B 8 uA): 57.59 dB at tt. Attempt 3,
-the trim mirror's units in moderate inversion (n w = 0.5, l = 12; p w = 4, l = 4): 58.25 dB at
-tt (noise bench). A p unit of w = 1.5, l = 8 gave 58.36 dB but left I0 at 94% of its final value
-6 us after the supply ramp at ss_cold (12 us to settle), through the low gm of the reference
-diodes driving the bus capacitance; with 30 and 15 kOhm bus resistors the start-up was no faster,
-so the bus resistors are now 10 and 5 kOhm.
+the trim mirror's n units in moderate inversion (w = 0.5, l = 12, from w = 2, l = 4) and bus
+resistors of 10 and 5 kOhm: 58.28 dB at tt on the drawn conveyor and trim mirror (noise bench).
+p units of w = 1.5, l = 8 gave 58.36 dB and of w = 4, l = 4 58.25 dB on the schematic, but the
+first left I0 at 94% of its final value 6 us after the supply ramp at ss_cold (12 us to settle)
+and the second settled 9 us after it at sf, 1.71 V, -40 C (`make crossings`), through the slow
+p reference; the p units stay w = 8, l = 2. The smaller p units had also taken the stopband at
+ff_hot from 33 to 35.8 dB (less drain capacitance on the I0 lines); with w = 8, l = 2 it is back
+under 35 dB.
 
 ## trim_mirror layout: port VBP unconnected in LVS
 A short spine (one track) put its label's centre past the end of the metal. A port's spine now
