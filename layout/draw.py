@@ -701,12 +701,14 @@ def cccii(devices, ports):
     # have their centroid at the row's centre. Side by side, because the wells of one row
     # share the row's channel and tap rows: n-wells 1.27 apart, and the loop nfets' p-wells
     # in one deep n-well with bars of its ring between them (6.3 um between deep n-wells).
-    loop_p = Wells("p", [("Y", dummies(split(dev["xm3"], 6, 2), "Y")),
-                         ("X", dummies(split(dev["xm4"], 12), "X")),
-                         ("Y", dummies(split(dev["xm3"], 6, 2), "Y"))])
-    loop_n = Wells("iso", [("Y", dummies(split(dev["xm1"], 4, 2), "Y")),
-                           ("X", dummies(split(dev["xm2"], 8), "X")),
-                           ("Y", dummies(split(dev["xm1"], 4, 2), "Y"))])
+    # Loop fingers are 3.5 to 7 um wide: with 1.7 to 3.5 um fingers Rx fell 6.4% from 27 to 85 C at
+    # fs, 1.71 V (4.4% now), which took f0_temp in the high range to +10%.
+    loop_p = Wells("p", [("Y", dummies(split(dev["xm3"], 3, 2), "Y")),
+                         ("X", dummies(split(dev["xm4"], 6), "X")),
+                         ("Y", dummies(split(dev["xm3"], 3, 2), "Y"))])
+    loop_n = Wells("iso", [("Y", dummies(split(dev["xm1"], 2, 2), "Y")),
+                           ("X", dummies(split(dev["xm2"], 4), "X")),
+                           ("Y", dummies(split(dev["xm1"], 2, 2), "Y"))])
     vdd = [Row("p", "VDD", split(dev["xm8"], 2) + split(dev["xm11"], 2) + split(dev["xm30"], 1)
                + split(dev["xm23"], 2)),
            Row("p", "VDD", centroid(dev["xm15"], dev["xm19"], 4, "VDD") + split(dev["xm17"], 6)

@@ -1,4 +1,4 @@
-"""Datasheet plots from a `signoff sim ... trim --corner tt --samples 0` run folder.
+"""Datasheet plot from a `signoff sim ... trim --corner tt --samples 0` run folder (drawn cells extracted).
 
 python3 -m sikquad.plots build/signoff/sikquad.sim.trim doc/response.png
 """
@@ -35,7 +35,7 @@ def main(argv):
     axis.set_ylim(-80, 5)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("|I_out / I_in| (dB)")
-    axis.set_title(f"Schematic, tt, 1.8 V, 27 C, trimmed code {code}")
+    axis.set_title(f"Extracted cccii and trim_mirror, tt, 1.8 V, 27 C, trimmed code {code}")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend()
     figure.tight_layout()

@@ -2,19 +2,19 @@
 
 sikquad is a current-mode second-order Butterworth low-pass filter for an ADC input, on SKY130,
 1.71 to 1.89 V, -40 to 85 C. Its corner is 2 MHz (RANGE low) or 8 MHz (RANGE high), trimmed by a
-6-bit code in production. All figures here are from the schematic: no layout has been drawn yet,
-so no figure is from an extracted netlist.
+6-bit code in production. The conveyor (cccii) and the trim mirror are drawn; their figures here
+are simulated on their extraction, with the other blocks as schematic and wire-load estimates.
 
 ![Trimmed response at tt](response.png)
 
-The plot is made by `make plots` from the trim bench at tt (schematic, after trim, code 30). The
-response has a floor of about -33 dB near 80 MHz, whose path has not been analysed yet; the
-specification's stopband row is taken at ten
-times f0 (20 MHz in the low range) and is met there.
+The plot is made by `make plots` from the trim bench at tt (after trim, on the extracted conveyor
+and trim mirror). Above about 40 MHz the output is the ripple of VCM reaching the last conveyor
+through its I0 lines; the least attenuation from 10 f0 to 300 MHz misses 35 dB at some corners
+(README, signoff/pending).
 
 ## Operation
 
-The input current enters IN, whose impedance is the input conveyor's Rx (about 1.7 kOhm). The
+The input current enters IN, whose impedance is the input conveyor's Rx (about 1.8 kOhm). The
 source must have 20 kOhm or more in parallel with it: its share of the current is lost, and the
 DC gain is -k with k = Zs/(Zs + Rx), about -0.93 for 20 kOhm. The output current leaves IOUT, which
 is tied to OUT, and the on-chip res_high_po load turns it into a voltage of about 1.9 kOhm times
@@ -28,20 +28,20 @@ law, computes the code and checks one neighbour; the high range uses the same co
 ## Figures
 
 The specification's rows, with their worst figures over the corners and mismatch samples and
-whether each is taken before or after trim, are tabulated in the README. All of them are from the
-schematic.
+whether each is taken before or after trim, are tabulated in the README, with the run that made
+them.
 
 ## Conveyor
 
 One conveyor at code 32 on the real bias, trim mirror and VCM, X driven through the 20 kOhm ||
 2 pF source, Z into the output load (`signoff sim signoff/sikquad.toml conveyor --corner tt`,
-schematic, before trim):
+extracted cccii and trim mirror, before trim):
 
 | parameter | value |
 |---|---|
-| Rx at 100 kHz | 1705 Ohm |
-| alpha = i_z / i_x | 1.003 |
-| beta = v_x / v_y | 0.943 |
-| Y port | 216 kOhm, 0.44 pF (with the trim mirror's output capacitance on I0P and I0N, which Y charges through the loop diodes) |
-| Z port | 366 kOhm, 17 fF |
-| V_DS of the I0 source and sink | 559 and 362 mV |
+| Rx at 100 kHz | 1812 Ohm |
+| alpha = i_z / i_x | 0.992 |
+| beta = v_x / v_y | 0.937 |
+| Y port | 265 kOhm, 0.95 pF (with the trim mirror's output capacitance on I0P and I0N, which Y charges through the loop diodes) |
+| Z port | 3.1 MOhm, 0.15 pF |
+| V_DS of the I0 source and sink | 575 and 344 mV |

@@ -188,3 +188,13 @@ On the schematic and on the drawn cell, the step from code 31 to 32 missed a 1 t
 7 of 60 values (sigma 0.58%, from the units). The mismatch row of signoff/trim_mirror.toml holds a
 monotonic carry with a step under 2 LSB (0 to 4%); the nominal corners keep 1 to 3%, which a lost
 or doubled bit misses.
+
+## f0_temp +10% at fs, 1.71 V, 85 C on the drawn conveyor
+With the drawn conveyor as a corner of the configuration, `make crossings` read f0_temp +9.99% in
+the high range at fs, 1.71 V, 85 C and -8.49% at sf, 1.71 V, -40 C. The conveyor bench at -40, 27
+and 85 C traced it to Rx: on the schematic Rx fell 3.1% from 27 to 85 C at fs, on the extraction
+6.4%. The loop devices had been drawn as 1.7 um (n) and 3.5 um (p) fingers; as 3.5 and 7 um
+fingers Rx falls 4.4%, and the trim bench reads f0_temp from -3.9 to +6.3% at fs, 1.71 V, 85 C and
+from -7.3 to +4.6% at sf, 1.71 V, -40 C. I0 rises 38% from -40 to 85 C at tt (start-up bench)
+while kT/q rises 54%, so Rx does not follow kT/q / I0 as a weak-inversion loop would; the rest of
+the drift was not traced.
