@@ -111,7 +111,7 @@ cases (R1 to R3). Each finding, its fix and the test or run that covers it are l
      - blocks thd
      - Input cascodes removed; each shunt's V_DS is a resistor drop under a replica of its
        follower; the top follower drain sits a resistor level shift below the shunt gate; output
-       cascodes on the follower's gate. Every shunt pair keeps 66 mV or more of V_DS - V_DSAT at
+       cascodes on the follower's gate. Every shunt pair keeps 58 mV or more of V_DS - V_DSAT at
        rest and at both peaks, codes 32 and 63, over the corners and crossings.
      - ``margins`` bench (``shunt_margin_mv``, run on the schematic by ``make crossings``); thd row.
    * - R6

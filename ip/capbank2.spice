@@ -1,9 +1,9 @@
 .subckt capbank2 VDD VSS TOP BOT RANGE
 * UNIT SIZE
-* Sides set on the drawn conveyor, with the switch and wire loads, for f0_hi about 1% above
-* 4 f0_lo at 27 C: the high range falls about 1% more than the low range at -40 C, so its
-* error is split between f0_trim_hi at 27 C and f0_temp at -40 C.
-.param fixed_side=63.7 switched_side=61.46
+* Sides set on the drawn conveyor, with the switch and wire loads, for f0_hi about 2% above
+* 4 f0_lo at 27 C: the high range falls about 1% more than the low range at -40 C, and the
+* mismatch samples reach -8.5% there with f0_hi 1% above (CI run of the trim bench).
+.param fixed_side=63.38 switched_side=61.56
 
 * FIXED PART, ALWAYS ON
 xcf1 TOP BOT sky130_fd_pr__cap_mim_m3_1 w={fixed_side} l={fixed_side} $ C2 high range, two units

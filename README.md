@@ -40,35 +40,43 @@ against VSS, because VCM carries the source and load return currents.
 | RANGE | input | low: 2 MHz, high: 8 MHz |
 | T5..T0 | input | trim code, static; I0 = I_u (19 + code) |
 
+## The conveyor
+
+Each conveyor (`ip/cccii.spice`) is the mixed translinear loop of the reference above, with two
+FVF mirrors copying the X current to Z. The mirrors have no input cascode: each shunt device's
+drain is the FVF input, and its V_DS is a resistor drop under a replica of its follower, so the
+shunt pairs keep 58 mV or more of V_DS - V_DSAT at rest and at both 50 uA peaks, at codes 32 and 63,
+over the corners and the crossings (`margins` bench). The pfet mirror's follower drain sits
+0.39 V below the shunt gate, a resistor level shift bypassed by a 2 pF MIM, because the pfet's V_SG
+at ff and 85 C is too small to hold both the shunt's V_SD and the follower's. The output cascodes
+take the followers' gates, so each copy's V_DS stays near its shunt's.
+
 ## Results
 
-| row | limit | worst | least .. greatest | where worst | trim | status |
-|---|---|---|---|---|---|---|
-| f0_trim_lo: f0 error, low range, 27 C | -3 .. 3 % | 0.77 % | -0.64 .. 0.77 | tt sample 7 | after | met |
-| f0_trim_hi: f0 error, high range, same code, 27 C | -3 .. 3 % | -0.70 % | -0.70 .. 0.69 | tt sample 9 | after | met |
-| f0_temp: f0 error at -40 and 85 C, code held, both ranges | -8 .. 8 % | -5.65 % | -5.65 .. 2.45 | tt sample 1 | after | met |
-| q: Q, both ranges, 27, -40 and 85 C | 0.60 .. 0.81 | 0.673 | 0.673 .. 0.714 | tt sample 10 | after | met |
-| thd: THD, 50 uA peak, 100 kHz, both ranges | at most 1 % | 1.99 % | 0.69 .. 1.99 | tt sample 2 | after | missed, pending |
-| thd_stretch (stretch) | at most 0.3 % | 1.15 % | 0.64 .. 1.15 | ff_hot | after | missed, gates nothing |
-| snr: output SNR, high range, 1 kHz .. 20 MHz, estimated from .noise | at least 58 dB | 56.85 dB | | tt | before (code 32) | missed, pending |
-| idd: supply current, idle | at most 2 mA | 0.886 mA | | tt | before (code 32) | met |
-| startup: I0 within 1% after a 10 us ramp | at most 5 us | 2.54 us | 0 .. 2.54 | ss_cold | before (code 32) | met |
-| main_tt: untrimmed f0 at code 32, low range | -5 .. 5 % | 2.96 % | | tt | before | met |
-| main: attenuation at 10 f0, low range | at least 35 dB | 37.7 dB | 37.7 .. 42.2 | ff_hot | before (code 32) | met |
-| out_pole: output pole, -40 and 85 C | at least 30 MHz | 32.1 MHz | 32.1 .. 56.7 | ss_cold, 85 C | before (code 32) | met |
-| vcm_pm: phase margin of the VCM buffer, both ranges | at least 45 deg | 87.4 deg | 87.4 .. 95.7 | ff_hot | not trimmed | met |
-| model_f0: model f0 against the transistors, both ranges | -3 .. 3 % | 2.67 % | -0.16 .. 2.67 | ff_hot | before (code 32) | met |
+RESULTS_TABLE
 
-Every figure is from the schematic (no layout is drawn yet) and from one `signoff run
-signoff/sikquad.toml` of this tree: the corners tt, ss_cold and ff_hot, and the ten fixed-seed
-mismatch samples at tt on the rows that have them. "After" means at the code that the production
-trim chose in that run. The SNR is an estimate from .noise. The model's figure is from the model
-of `sikquad/model.py`, compared with the transistor filter.
+RESULTS_NOTE
 
 The production trim measures f0 at codes 16 and 48 in the low range at 27 C, fits f0 against I0
 as a power law, computes the code and checks one neighbour (`sikquad/trim.py`). The high range
 uses the same code. Rows that are not met yet, and every part not built yet, are listed with their
 figures in `signoff/pending`.
+
+## The drawn core
+
+`make layout` runs `layout/draw.py` (klayout.db, with `$PYTHON_EXE`), which draws cccii and
+trim_mirror from their netlists' sizes into `build/gds/`. In cccii the loop pairs are split into
+halves in wells ordered Y | X X | Y (each loop nfet in an isolated p-well in one deep n-well, each
+loop pfet in its own n-well), and the FVF shunt pairs are interleaved A B B A with dummies. In
+trim_mirror the unit array is common centroid across the three outputs, n and p sides apart, with
+dummies around it. `signoff/cccii.toml` and `signoff/trim_mirror.toml` hold each cell to zero DRC
+errors (KLayout and Magic), an LVS match, its extraction and one row of its own (the conveyor's
+current gain, the trim mirror's step at the carry from code 31 to 32), and each plants a layout
+fault that LVS catches. `signoff/sikquad.toml` simulates the extraction of both cells in every
+bench; the other blocks stay schematic, with marked wire-load estimates.
+
+![cccii](doc/cccii_layout.png)
+![trim_mirror](doc/trim_mirror_layout.png)
 
 ## Set-up
 
@@ -77,22 +85,27 @@ python3 -m pip install -r requirements.txt
 make test
 ```
 
-`make test` runs the unit tests (pytest) and then `signoff run signoff/sikquad.toml`. `make`
-runs the production trim at tt and prints f0, Q, the -3 dB frequency and THD. `make plots`
-regenerates `doc/response.png`.
+`make test` runs the unit tests (pytest), draws the core (`make layout`) and runs `signoff run` on
+every configuration in `signoff/`: trim_mirror, cccii and sikquad. `make` runs the production trim
+at tt and prints f0, Q, the -3 dB frequency and THD. `make crossings` runs each block's bench at the
+crossings of the specification's ranges and at codes 0 and 63, and writes `doc/crossings.md`.
+`make plots` regenerates `doc/response.png`, and `make layout-png` the two layout pictures.
 
-The project needs these tools on PATH: ngspice 45, Python 3 with NumPy, and `signoff`, the
-project's sign-off command. The SKY130 kit is read from `$PDK_ROOT/sky130A`. The last line that
-`signoff run` prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
-that everything that failed is on the pending list.
+The project needs these tools on PATH: ngspice 45, Magic and netgen (for `signoff`'s DRC and LVS),
+Python 3 with NumPy and the klayout module, and `signoff`, the project's sign-off command. The
+SKY130 kit is read from `$PDK_ROOT/sky130A`. The last line that `signoff run` prints is its verdict,
+and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
+pending list.
 
 ## Layout of the repository
 
 | path | content |
 |---|---|
-| ip/ | one SPICE subcircuit a block, and the top level `sikquad.spice` |
+| ip/ | one SPICE subcircuit a block, the filter core `sikquad_core.spice` and the top level `sikquad.spice` |
+| layout/ | the klayout.db script that draws cccii and trim_mirror, and its picture generator |
+| crossings/ | the configuration of the crossings run (not a sign-off configuration) |
 | benches/ | ngspice decks, one a bench, and the bench fixture |
 | sikquad/ | measurements, production trim, command benches, table and plots |
 | tests/ | unit tests of the measurements and the trim; `tests/faults/` holds planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review, design failures |
+| signoff/ | the sign-off configurations (sikquad, cccii, trim_mirror), the locked limits and the pending list |
+| doc/ | datasheet, design review, design failures, crossings record, layout pictures |

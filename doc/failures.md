@@ -198,3 +198,11 @@ fingers Rx falls 4.4%, and the trim bench reads f0_temp from -3.9 to +6.3% at fs
 from -7.3 to +4.6% at sf, 1.71 V, -40 C. I0 rises 38% from -40 to 85 C at tt (start-up bench)
 while kT/q rises 54%, so Rx does not follow kT/q / I0 as a weak-inversion loop would; the rest of
 the drift was not traced.
+
+## f0_temp -8.5% on a mismatch sample at -40 C
+After the wider loop fingers, the CI run read f0_temp -8.54% (sample 1, high range, -40 C) and
+-7.75% in the low range of the same sample: the cold drift of Rx is near the limit on its own,
+and the high range fell 1% more. The banks now put f0_hi 2% above 4 f0_lo at 27 C, which leaves
+f0_trim_hi at 2.71% on its worst sample and f0_temp from -7.74 to +7.28% over the samples and the
+five corners (trim bench, `signoff sim signoff/sikquad.toml trim --samples 10`). Both margins are
+thin; the drift itself is the lever left.
