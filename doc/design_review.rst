@@ -102,8 +102,11 @@ cases (R1 to R3). Each finding, its fix and the test or run that covers it are l
        85 C and 1.19% at ss, 1.71 V, -40 C with passives low; f0_temp +8.87% in the high range at
        fs, 1.71 V, 85 C; the top FVF pair out of saturation at rest at ff, 1.71 V, 85 C, code 63.
      - blocks thd, f0_temp
-     - The conveyor of R5. ``make crossings`` reruns every block's bench at each crossing and at
-       codes 0 and 63; the two worst crossings are corners of ``signoff/sikquad.toml``.
+     - The conveyor of R5. f0_temp: the drawn loop devices' narrow fingers had steepened Rx's
+       drift (6.4% from 27 to 85 C at fs, 1.71 V); wider fingers and the high-range banks set 2%
+       high hold it. ``make crossings`` reruns every block's bench at each crossing and at codes 0
+       and 63; ss, 1.71 V, -40 C with passives low (THD) and fs, 1.71 V, 85 C (f0_temp) are corners
+       of ``signoff/sikquad.toml``.
      - ``make crossings`` (``doc/crossings.md``); the thd and trim rows at the two added corners.
    * - R5
      - THD 1.03% at tt: the top FVF shunt xm15 167 mV into triode at the 64 uA peak, with its copy

@@ -53,9 +53,37 @@ take the followers' gates, so each copy's V_DS stays near its shunt's.
 
 ## Results
 
-RESULTS_TABLE
+| row | limit | worst | least .. greatest | where worst | trim | status |
+|---|---|---|---|---|---|---|
+| f0_trim_lo: f0 error, low range, 27 C | -3 .. 3 % | -0.72 % | -0.72 .. 0.55 | tt sample 4 | after | met |
+| f0_trim_hi: f0 error, high range, same code, 27 C | -3 .. 3 % | 2.71 % | 0.89 .. 2.71 | tt sample 8 | after | met |
+| f0_temp: f0 error at -40 and 85 C, code held, both ranges | -8 .. 8 % | -7.74 % | -7.74 .. 5.15 | tt sample 2 | after | met |
+| q: Q, both ranges, 27, -40 and 85 C | 0.60 .. 0.81 | 0.762 | 0.655 .. 0.762 | tt sample 5 | after | met |
+| the four trim rows at every corner, no mismatch | as above | f0_temp 7.28 % | f0_temp -6.07 .. 7.28 | fs_hot_lv | after | met |
+| thd: THD, 50 uA peak, 100 kHz, both ranges | at most 1 % | 0.652 % | 0.225 .. 0.652 | tt sample 4 | after | met |
+| thd at every corner, no mismatch (stretch row's figures) | at most 1 % | 0.993 % | 0.286 .. 0.993 | ss_cold_rc_low | after | met |
+| thd_stretch (stretch) | at most 0.3 % | 0.993 % | 0.286 .. 0.993 | ss_cold_rc_low | after | missed, gates nothing |
+| snr: output SNR, high range, 1 kHz .. 20 MHz, estimated from .noise | at least 58 dB | 58.32 dB | | tt | before (code 32) | met |
+| idd: supply current, idle | at most 2 mA | 0.854 mA | | tt | before (code 32) | met |
+| startup: I0 within 1% after a 10 us ramp | at most 5 us | 2.72 us | 0 .. 2.72 | ss_cold | before (code 32) | met |
+| main_tt: untrimmed f0 at code 32, low range | -5 .. 5 % | -3.09 % | | tt | before | met |
+| main: attenuation at 10 f0, low range | at least 35 dB | 35.37 dB | 35.37 .. 46.22 | ff_hot | before (code 32) | met |
+| out_pole: output pole, -40 and 85 C | at least 30 MHz | 33.4 MHz | 33.4 .. 60.3 | ss_cold, 85 C | before (code 32) | met |
+| vcm_pm: phase margin of the VCM buffer, both ranges | at least 45 deg | 82.3 deg | 82.3 .. 90.9 | ff_hot | not trimmed | met |
+| model_f0: model f0 against the transistors, both ranges | -3 .. 3 % | -2.22 % | -2.22 .. 1.26 | ss_cold | before (code 32) | met |
+| stopband (project row): least attenuation of v(OUT, VCM), 10 f0 .. 300 MHz | at least 35 dB | 31.77 dB | 31.77 .. 38.67 | ff_hot | before (code 32) | missed, pending |
 
-RESULTS_NOTE
+Every figure is from one `.ci/run` of this tree in a fresh clone (`make test`, 11 minutes on
+8 cores), whose `signoff run signoff/sikquad.toml` ends SIGNOFF OPEN: the corners tt, ss_cold and
+ff_hot of the locked limits, the crossings ss_cold_rc_low (ss, 1.71 V, -40 C, passives low) and
+fs_hot_lv (fs, 1.71 V, 85 C) added by the project, and the ten fixed-seed mismatch samples at tt
+on the rows that have them. The conveyor and the trim mirror are simulated on their extraction
+(parasitic capacitance only); the bias, banks, signal ground and load are schematics with wire-load
+estimates (signoff labels such a mixed run "on the schematic"). "After" means at the code that the
+production trim chose in that run. The SNR is an estimate from .noise. The model's figure is from
+`sikquad/model.py`, compared with the transistor filter. The same run ends SIGNOFF PASS for
+`signoff/cccii.toml` and `signoff/trim_mirror.toml`. The record of the other crossings and of codes
+0 and 63 is `doc/crossings.md` (`make crossings`).
 
 The production trim measures f0 at codes 16 and 48 in the low range at 27 C, fits f0 against I0
 as a power law, computes the code and checks one neighbour (`sikquad/trim.py`). The high range
