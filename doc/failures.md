@@ -206,3 +206,14 @@ and the high range fell 1% more. The banks now put f0_hi 2% above 4 f0_lo at 27 
 f0_trim_hi at 2.71% on its worst sample and f0_temp from -7.74 to +7.28% over the samples and the
 five corners (trim bench, `signoff sim signoff/sikquad.toml trim --samples 10`). Both margins are
 thin; the drift itself is the lever left.
+
+## Stopband under 35 dB from 40 to 60 MHz (open)
+The lpf bench's least attenuation of v(OUT, VCM) from 10 f0 to 300 MHz is 31.8 dB at ff_hot in the
+CI run. Scratch decks, one change at a time at ff_hot: an ideal VCM gives 42.2 dB, ideal I0
+currents into cc_b 42.0 dB, ideal cc_in or cc_a move it by 0.5 dB or less, so the floor is VCM
+ripple that cc_b's I0 lines carry into it: I0P and I0N sit one loop diode from Y (VCM) and charge
+the trim mirror's output capacitance, and cc_b copies that current to IOUT. A cascode on each of
+cc_b's I0 lines gave 39.2 dB in a scratch copy but costs about 0.2 V of the I0 sources' headroom,
+which is 232 mV at ss_cold_rc_low, code 63. Attempt 1: smaller trim-mirror p units (less drain
+capacitance) gave 35.8 dB on the all-schematic filter but slowed the start-up at sf, -40 C, and
+were reverted.
