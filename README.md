@@ -73,7 +73,7 @@ take the followers' gates, so each copy's V_DS stays near its shunt's.
 | model_f0: model f0 against the transistors, both ranges | -3 .. 3 % | -2.22 % | -2.22 .. 1.26 | ss_cold | before (code 32) | met |
 | stopband (project row): least attenuation of v(OUT, VCM), 10 f0 .. 300 MHz | at least 35 dB | 31.77 dB | 31.77 .. 38.67 | ff_hot | before (code 32) | missed, pending |
 
-Every figure is from one `.ci/run` of this tree in a fresh clone (`make test`, 11 minutes on
+Every figure is from one `.ci/run` of this tree in a fresh clone (`make test`, 9 minutes on
 8 cores), whose `signoff run signoff/sikquad.toml` ends SIGNOFF OPEN: the corners tt, ss_cold and
 ff_hot of the locked limits, the crossings ss_cold_rc_low (ss, 1.71 V, -40 C, passives low) and
 fs_hot_lv (fs, 1.71 V, 85 C) added by the project, and the ten fixed-seed mismatch samples at tt
