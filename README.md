@@ -59,9 +59,9 @@ take the followers' gates, so each copy's V_DS stays near its shunt's.
 | f0_trim_hi: f0 error, high range, same code, 27 C | -3 .. 3 % | 2.71 % | 0.89 .. 2.71 | tt sample 8 | after | met |
 | f0_temp: f0 error at -40 and 85 C, code held, both ranges | -8 .. 8 % | -7.74 % | -7.74 .. 5.15 | tt sample 2 | after | met |
 | q: Q, both ranges, 27, -40 and 85 C | 0.60 .. 0.81 | 0.762 | 0.655 .. 0.762 | tt sample 5 | after | met |
-| the four trim rows at every corner, no mismatch | as above | f0_temp 7.28 % | f0_temp -6.07 .. 7.28 | fs_hot_lv | after | met |
+| the four trim rows at every corner, no mismatch (project rows) | as above | f0_temp 7.28 % | f0_temp -6.07 .. 7.28 | fs_hot_lv | after | met |
 | thd: THD, 50 uA peak, 100 kHz, both ranges | at most 1 % | 0.652 % | 0.225 .. 0.652 | tt sample 4 | after | met |
-| thd at every corner, no mismatch (stretch row's figures) | at most 1 % | 0.993 % | 0.286 .. 0.993 | ss_cold_rc_low | after | met |
+| thd_corners (project row): THD at every corner, no mismatch | at most 1 % | 0.993 % | 0.286 .. 0.993 | ss_cold_rc_low | after | met |
 | thd_stretch (stretch) | at most 0.3 % | 0.993 % | 0.286 .. 0.993 | ss_cold_rc_low | after | missed, gates nothing |
 | snr: output SNR, high range, 1 kHz .. 20 MHz, estimated from .noise | at least 58 dB | 58.32 dB | | tt | before (code 32) | met |
 | idd: supply current, idle | at most 2 mA | 0.854 mA | | tt | before (code 32) | met |
