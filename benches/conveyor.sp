@@ -19,8 +19,10 @@ vz Z ZL dc 0 ac 0
 xload ZL VCM 0 rload
 xadc ZL VCM adc_capacitor
 
-* UNUSED TRIM OUTPUTS INTO THE OTHER TWO CONVEYORS
-xcc_2 VDD 0 VCM VCM2 VCM P2 N2 VBN VBP cccii
+* THE OTHER TWO TRIM OUTPUTS INTO CONVEYORS; THE SECOND ONE'S X CAN BE DRIVEN
+xcc_2 VDD 0 VCM X2 VCM P2 N2 VBN VBP cccii
+vx2 VCM2 X2 0
+iin2 VCM VCM2 dc 0 ac 0
 xcc_3 VDD 0 VCM VCM3 VCM P3 N3 VBN VBP cccii
 xr2 VCM2 VCM 0 sky130_fd_pr__res_high_po w=1 l=5 $ about 1.8 kOhm, an Rx-like X load
 xr3 VCM3 VCM 0 sky130_fd_pr__res_high_po w=1 l=5 $ about 1.8 kOhm, an Rx-like X load
@@ -44,5 +46,10 @@ alter vy ac = 0
 alter vz ac = 1
 ac dec 20 10k 200meg
 wrdata conveyor_z.txt real(i(vz)) imag(i(vz)) real(v(Z)-v(VCM)) imag(v(Z)-v(VCM))
+* X of the second conveyor driven: its Rx, for the split of Rx mismatch into common and own parts
+alter vz ac = 0
+alter iin2 ac = 1
+ac dec 20 10k 200meg
+wrdata conveyor_x2.txt real(v(X2)-v(VCM)) imag(v(X2)-v(VCM)) real(i(vx2)) imag(i(vx2))
 .endc
 .end

@@ -64,17 +64,23 @@ def least_attenuation(freq, h, start, stop):
     return float(db[0] - band_db[worst]), float(band_freq[worst])
 
 
-def noise(folder):
+def noise_figures(folder):
+    """Integrated output noise, the signal at 100 kHz and the SNR of a noise run's tables."""
     density = spice.read_table(folder / "noise_density.txt", 2)
     freq, (gain,) = spice.complex_columns(spice.read_table(folder / "noise_gain.txt", 4), 1)
     noise_rms = measure.integrated_rms(density[:, 0], density[:, 1], *NOISE_BAND)
-    transimpedance = abs(np.interp(math.log(100e3), np.log(freq), gain.real)
-                         + 1j * np.interp(math.log(100e3), np.log(freq), gain.imag))
+    transimpedance = abs(_at(freq, gain, 100e3))
     signal_rms = SIGNAL_PEAK / math.sqrt(2) * transimpedance
-    print(f"noise_uv_rms = {noise_rms * 1e6:.4f}")
-    print(f"noise_na_rms_at_input_gain = {noise_rms / transimpedance * 1e9:.4f}")
-    print(f"signal_mv_rms = {signal_rms * 1e3:.4f}")
-    print(f"snr_db = {measure.snr_db(signal_rms, noise_rms):.3f}")
+    return {"noise_rms": noise_rms, "transimpedance": transimpedance, "signal_rms": signal_rms,
+            "snr_db": measure.snr_db(signal_rms, noise_rms)}
+
+
+def noise(folder):
+    figures = noise_figures(folder)
+    print(f"noise_uv_rms = {figures['noise_rms'] * 1e6:.4f}")
+    print(f"noise_na_rms_at_input_gain = {figures['noise_rms'] / figures['transimpedance'] * 1e9:.4f}")
+    print(f"signal_mv_rms = {figures['signal_rms'] * 1e3:.4f}")
+    print(f"snr_db = {figures['snr_db']:.3f}")
     for block, share in noise_shares(folder / "noise_shares.txt").items():
         print(f"noise_uv_share_{block} = {share * 1e6:.4f}")
 
@@ -150,6 +156,8 @@ def conveyor_ports(folder):
 def conveyor(folder, at=100e3, cap_at=10e6):
     freq, ports = conveyor_ports(folder)
     print(f"rx_ohm = {_at(freq, ports['zx'], at).real:.2f}")
+    freq_2, (v_x2, i_x2) = spice.complex_columns(spice.read_table(folder / "conveyor_x2.txt", 8), 2)
+    print(f"rx2_ohm = {_at(freq_2, v_x2 / i_x2, at).real:.2f}")
     print(f"alpha = {_at(freq, ports['alpha'], at).real:.5f}")
     print(f"beta = {_at(freq, ports['beta'], at).real:.5f}")
     for port in ("y", "z"):

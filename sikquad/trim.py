@@ -43,9 +43,14 @@ def fit_power_law(f_low_code, f_high_code, codes=TRIM_CODES, n0=N0):
     return n, prefactor
 
 
+def exact_code(target, n, prefactor, n0=N0):
+    """The unrounded code of f0 = A (N0 + code)^n at target, inside the code range or not."""
+    return (target / prefactor) ** (1.0 / n) - n0
+
+
 def code_for(target, n, prefactor, n0=N0):
     """The nearest code for target, and the unrounded value."""
-    exact = (target / prefactor) ** (1.0 / n) - n0
+    exact = exact_code(target, n, prefactor, n0)
     code = int(round(exact))
     if code < CODES.start or code >= CODES.stop:
         raise TrimError(f"the target needs code {exact:.1f}, outside {CODES.start}..{CODES.stop - 1}")

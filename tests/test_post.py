@@ -172,9 +172,12 @@ def test_conveyor_signs(tmp_path, capsys):
     write_ac(tmp_path / "conveyor_y.txt", freq, v_x, y_y, ones, -v_x / 20e3)
     y_z = 1 / 300e3 + 2j * np.pi * freq * 100e-15
     write_ac(tmp_path / "conveyor_z.txt", freq, -y_z * 1.0, ones)
+    # the second conveyor's X: 1.8 kOhm, unequal to the first so that a swap shows
+    write_ac(tmp_path / "conveyor_x2.txt", freq, 1.8 * ones, i_x)
     post.conveyor(tmp_path)
     got = figures(capsys)
     assert got["rx_ohm"][0] == pytest.approx(1750, rel=1e-3)
+    assert got["rx2_ohm"][0] == pytest.approx(1800, rel=1e-3)
     assert got["alpha"][0] == pytest.approx(0.99, rel=1e-4)
     assert got["beta"][0] == pytest.approx(0.985, rel=1e-4)
     assert got["ry"][0] == pytest.approx(1e6, rel=1e-3)

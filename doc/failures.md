@@ -217,3 +217,47 @@ cc_b's I0 lines gave 39.2 dB in a scratch copy but costs about 0.2 V of the I0 s
 which is 232 mV at ss_cold_rc_low, code 63. Attempt 1: smaller trim-mirror p units (less drain
 capacitance) gave 35.8 dB on the all-schematic filter but slowed the start-up at sf, -40 C, and
 were reverted.
+
+## Model: one-pole port terms put f0 2 to 3% low
+The model's first cut with scalar terms (alpha and beta with one pole, Y as Ry || Cy, X as Rx plus a
+series L, each fitted at DC and over 1 to 20 MHz) gave f0 1.4% low in the low range and 3.4% low in
+the high range at tt against the transistors, where the same equations fed with the conveyor
+bench's frequency tables gave -0.6 and +1.3% (model bench, `signoff sim signoff/sikquad.toml model
+--corner tt`). Node B's net conductance, g_b - alpha beta g_a + 1/Ry, is a small difference, so a
+1% error in any term near f0 moves f0 by about as much, and the pole-pair fit reads the response
+down to f0 / 10. Fitting the terms at each range's f0, or over its window, left -1 to -3.3% over the
+five corners. Swapping one term at a time between table and fit showed every term's table below
+f0 / 2 worth 0.5 to 1.3%: the conveyor bench's terms carry a doublet near 1.5 MHz, the top mirror's
+level shift (94 kOhm bypassed by 2 pF). With that doublet in each term (its frequency fitted once for
+both ranges, each term matched at 100 kHz and at the range's f0), the model reads -2.5 to +0.4%
+over the five corners and Q within 0.02.
+
+## THD at code 0 above 1% at the hot and cold crossings (open)
+At code 0, I0 is 19/51 of mid code: the loop copies run from about 4 uA at rest to 45 uA at the
+50 uA peaks and Rx is 4.9 kOhm, so the loop's voltage-to-current curve compresses. At sf, 1.71 V,
+-40 C the X port swings 122 mV with HD3 11%. f0 at code 0 is near 0.67 MHz there, so C2 carries 15
+to 20% of the signal at 100 kHz and node B's harmonics reach the output (5.1%); node A adds 2.8%
+through C1 from the n/p asymmetry of the curve, the input split 1.9%, each mirror 0.5%. With the
+other two replaced by ideal conveyors in scratch decks, cc_in alone gives 1.6% and cc_a with cc_b
+5.2%. Resizing the loop leaves HD3 between 9.5 and 11.4%: a weak-inversion loop's linear range is
+about n U_T / Rx whatever its size, and strong inversion would take the trim exponent to about 0.5,
+which the trim span rule does not allow. THD at sf, 1.71 V, -40 C against the code-0 current: 19
+units 5.69%, 25 units 3.9%, 63 units 0.97%, 82 units 0.59%, so 1% there needs about 60 units at
+code 0, while ff_hot trims at 33 units and ss_cold needs 82 at code 63: one linear trim cannot do
+both. Attempts, `signoff sim crossings/sikquad_crossings.toml thd_code0` on the extracted core,
+low / high range:
+- Attempt 1, base N0 = 28 with a 0.9 unit (I0 at code 32 up 6%, at code 0 up 33%): sf, 1.71 V,
+  -40 C 3.92 / 1.51%, ff_hot 1.07 / 0.62%. Trim, start-up and SNR (58.14 dB) held, but row main
+  at ff_hot fell to 34.2 dB (f0 at code 32 rose 3.6% and the I0 lines carry more capacitance).
+  Not kept.
+- Attempt 2, attempt 1 plus cc_in on twice the trim units (its Rx sets only k): sf, 1.71 V, -40 C
+  3.74 / 1.11%. The input split straightened, but nodes A and B lead. Not kept.
+- Attempt 3, attempt 2 plus a balanced loop (nfets x0.6, pfets x1.5): v_x HD2 fell from 4.6 to
+  1.9%; ff_hot 0.89 / 0.28% is met, sf, 1.71 V, -40 C 3.71 / 1.13% and ff, 1.71 V, 85 C with
+  passives high 2.36 / 0.71% are not. Its 2.1 um loop fingers are the width that once gave +10%
+  f0_temp at fs, 1.71 V, 85 C. Not kept.
+- Attempt 4, codes 0 to 7 clamped onto 8 to 15 (measured as code 8): ff_hot 0.94 / 0.55%, sf,
+  1.71 V, -40 C 3.84 / 1.47%. It needs new gates in trim_mirror and a production trim that knows
+  the flat codes. Not built.
+The cases that miss are not trimmed states: the production trim picks codes 14 to 49 at these
+crossings (44 at sf, 1.71 V, -40 C and 49 at ff, 1.71 V, 85 C with passives high).
