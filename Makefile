@@ -25,10 +25,18 @@ signoff: layout
 clean:
 	rm -rf build
 
-# Datasheet plot (generated; commit the PNG with this rule)
-plots: layout
-	signoff sim $(CONFIG) trim --corner tt --samples 0
-	$(PYTHON) -m sikquad.plots build/signoff/sikquad.sim.trim doc/response.png
+# Datasheet curves (generated; commit the PNGs with this rule)
+PLOTS_CONFIG := plots/sikquad_plots.toml
+PLOTS_JOBS ?= 2
+
+plots: layout montecarlo layout-png
+	rm -rf build/plots
+	signoff sim $(PLOTS_CONFIG) trim thd_amplitude startup --corner tt,ss_cold,ff_hot --samples 0 --out build/plots/corners -j $(PLOTS_JOBS)
+	signoff sim $(PLOTS_CONFIG) noise --corner tt --samples 0 --out build/plots/noise -j $(PLOTS_JOBS)
+	$(PYTHON) -m sikquad.plots response build/plots/corners doc/response_corners.png
+	$(PYTHON) -m sikquad.plots thd build/plots/corners doc/thd_amplitude.png
+	$(PYTHON) -m sikquad.plots noise build/plots/noise doc/noise_density.png
+	$(PYTHON) -m sikquad.plots startup build/plots/corners doc/startup.png
 
 # Design review F1: stopband with 100 Ohm in series with VCM's buffer, at the three corners
 review-f1: layout
@@ -60,3 +68,19 @@ layout:
 layout-png: layout
 	$(LAYOUT_PYTHON) layout/png.py build/gds/trim_mirror.gds doc/trim_mirror_layout.png
 	$(LAYOUT_PYTHON) layout/png.py build/gds/cccii.gds doc/cccii_layout.png
+
+# Fixed-seed Monte Carlo of untrimmed f0 on the model (tt, 1000 draws, seed 1), against the ten
+# transistor samples of the whole run (seeds 1 to 10). The lpf samples are judged by signoff sim
+# too, and a missed row there does not stop this rule: sikquad.montecarlo fails on a missing sample.
+MC_DRAWS ?= 1000
+MC_SEED ?= 1
+MC_JOBS ?= 4
+
+.PHONY: montecarlo
+montecarlo: layout
+	rm -rf build/montecarlo
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/montecarlo/model
+	-signoff sim $(CONFIG) conveyor --corner tt --samples 10 --out build/montecarlo/conveyor -j $(MC_JOBS)
+	-signoff sim $(CONFIG) lpf --corner tt --samples 10 --out build/montecarlo/lpf -j $(MC_JOBS)
+	$(PYTHON) -m sikquad.montecarlo build/montecarlo/model build/montecarlo/conveyor build/montecarlo/lpf doc/montecarlo.png --draws $(MC_DRAWS) --seed $(MC_SEED) > build/montecarlo/montecarlo.txt
+	cat build/montecarlo/montecarlo.txt

@@ -1,7 +1,9 @@
 """THD of the output current at the production-trimmed code, both ranges.
 
-Run by signoff as the command bench `thd`:  python3 -m sikquad.thd [--code N]
-With --code the production trim is skipped and THD is taken at code N.
+Run by signoff as the command bench `thd`:  python3 -m sikquad.thd [--code N] [--amplitudes A,B,...]
+With --code the production trim is skipped and THD is taken at code N. With --amplitudes (peak input
+currents in uA) THD is taken at each of them instead of at 50 uA, and printed as
+thd_pct_<range>_<amplitude>ua.
 """
 
 import argparse
@@ -13,6 +15,7 @@ from . import filterbench, measure, spice, trim
 from .design import CODES, THD_FREQUENCY, TRIM_TEMPERATURE
 
 MEASURED_PERIODS = 3
+LARGEST_AMPLITUDE_UA = 200
 
 
 def peak_magnitude(time, signal, frequency, periods):
@@ -40,11 +43,39 @@ def code_argument(text):
     return code
 
 
+def amplitudes_argument(text):
+    """A comma-separated list of distinct whole peak currents in uA, 1 to LARGEST_AMPLITUDE_UA."""
+    amplitudes = []
+    for field in text.split(","):
+        field = field.strip()
+        if not field.isdigit():
+            raise argparse.ArgumentTypeError(f"amplitude {field!r} is not a whole number of uA")
+        amplitude = int(field)
+        if not 1 <= amplitude <= LARGEST_AMPLITUDE_UA:
+            raise argparse.ArgumentTypeError(f"amplitude {amplitude} uA is outside 1..{LARGEST_AMPLITUDE_UA}")
+        if amplitude in amplitudes:
+            raise argparse.ArgumentTypeError(f"amplitude {amplitude} uA is listed twice")
+        amplitudes.append(amplitude)
+    return amplitudes
+
+
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(prog="python3 -m sikquad.thd")
     parser.add_argument("--code", type=code_argument, default=None,
                         help="measure at this trim code instead of the production trim's")
+    parser.add_argument("--amplitudes", type=amplitudes_argument, default=None,
+                        help="peak input currents in uA, comma-separated, in place of 50 uA")
     return parser.parse_args(argv)
+
+
+def amplitude_sweep(setup, code, amplitudes):
+    for high in (False, True):
+        name = "hi" if high else "lo"
+        for amplitude in amplitudes:
+            time, current, _ = filterbench.sine_response(setup, f"sine_{name}_{amplitude}ua", code, high,
+                                                         setup.temp, amplitude=amplitude * 1e-6)
+            thd = measure.thd_pct(time, current, THD_FREQUENCY, periods=MEASURED_PERIODS)
+            print(f"thd_pct_{name}_{amplitude}ua = {thd:.4f}")
 
 
 def main(argv=None):
@@ -62,6 +93,9 @@ def main(argv=None):
         else:
             code = arguments.code
         print(f"code = {code}")
+        if arguments.amplitudes is not None:
+            amplitude_sweep(setup, code, arguments.amplitudes)
+            return 0
         for high in (False, True):
             name = "hi" if high else "lo"
             time, current, buffer = filterbench.sine_response(setup, f"sine_{name}", code, high, setup.temp)

@@ -104,3 +104,82 @@ def test_without_code_the_trim_runs(monkeypatch, capsys):
     assert bench.ac_codes[:2] == [16, 48]
     assert bench.sine_codes == [got["code"][0]] * 2
     assert math.isclose(got["code"][0], 32, abs_tol=1)
+
+
+def test_amplitudes_option():
+    assert thd.parse_arguments([]).amplitudes is None
+    assert thd.parse_arguments(["--amplitudes", "10,20,50"]).amplitudes == [10, 20, 50]
+    assert thd.parse_arguments(["--amplitudes", "100, 35"]).amplitudes == [100, 35]
+    assert thd.parse_arguments(["--amplitudes", "7"]).amplitudes == [7]
+    for bad in ("", "10,,20", "10;20", "10 20", "x", "12.5", "0", "-5", "201", "10,10", "10,"):
+        with pytest.raises(SystemExit):
+            thd.parse_arguments(["--amplitudes", bad])
+
+
+class ScaledBench(FakeBench):
+    """Third harmonic growing as the square of the amplitude: 1% at 50 uA."""
+
+    def __init__(self):
+        super().__init__()
+        self.sines = []
+
+    def sine_response(self, setup, tag, code, high_range, temp, amplitude=50e-6):
+        self.sines.append((tag, code, high_range, amplitude))
+        time, _ = record()
+        phase = 2 * np.pi * FREQUENCY * time
+        third = 0.01 * (amplitude / 50e-6) ** 2 * (2.0 if high_range else 1.0)
+        current = -0.9 * amplitude * (np.sin(phase) - third * np.sin(3 * phase))
+        return time, current, 90e-6 * np.sin(phase)
+
+
+def run_sweep(monkeypatch, capsys, argv):
+    bench = ScaledBench()
+    monkeypatch.setattr(filterbench.Setup, "from_environment", classmethod(lambda cls: types.SimpleNamespace(temp=27.0)))
+    monkeypatch.setattr(filterbench, "ac_response", bench.ac_response)
+    monkeypatch.setattr(filterbench, "sine_response", bench.sine_response)
+    status = thd.main(argv)
+    lines = capsys.readouterr().out.splitlines()
+    return status, bench, dict(line.split(" = ") for line in lines), lines
+
+
+def test_amplitude_sweep_prints_one_figure_per_amplitude(monkeypatch, capsys):
+    status, bench, got, lines = run_sweep(monkeypatch, capsys, ["--code", "40", "--amplitudes", "100,25"])
+    assert status == 0
+    assert [line.split(" = ")[0] for line in lines] == [
+        "code", "thd_pct_lo_100ua", "thd_pct_lo_25ua", "thd_pct_hi_100ua", "thd_pct_hi_25ua"]
+    assert float(got["code"]) == 40
+    assert float(got["thd_pct_lo_100ua"]) == pytest.approx(4.0, rel=1e-3)
+    assert float(got["thd_pct_lo_25ua"]) == pytest.approx(0.25, rel=1e-3)
+    assert float(got["thd_pct_hi_100ua"]) == pytest.approx(8.0, rel=1e-3)
+    assert float(got["thd_pct_hi_25ua"]) == pytest.approx(0.5, rel=1e-3)
+    assert [(code, high) for _, code, high, _ in bench.sines] == [(40, False), (40, False), (40, True), (40, True)]
+    assert [amplitude for *_, amplitude in bench.sines] == pytest.approx([100e-6, 25e-6, 100e-6, 25e-6])
+    assert len({tag for tag, *_ in bench.sines}) == 4
+
+
+def test_amplitude_sweep_after_the_trim(monkeypatch, capsys):
+    status, bench, got, _ = run_sweep(monkeypatch, capsys, ["--amplitudes", "50"])
+    assert status == 0
+    assert bench.ac_codes[:2] == [16, 48]
+    assert [code for _, code, _, _ in bench.sines] == [int(float(got["code"]))] * 2
+    assert float(got["thd_pct_lo_50ua"]) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_without_amplitudes_the_figures_are_unchanged(monkeypatch, capsys):
+    status, bench, _, lines = run_sweep(monkeypatch, capsys, ["--code", "32"])
+    assert status == 0
+    assert [line.split(" = ")[0] for line in lines] == [
+        "code", "out_peak_ua_lo", "vcm_peak_ua", "thd_pct", "out_peak_ua_hi", "vcm_peak_ua", "thd_pct"]
+    assert [amplitude for *_, amplitude in bench.sines] == pytest.approx([50e-6, 50e-6])
+
+
+def test_amplitude_sweep_stops_on_a_failed_run(monkeypatch, capsys):
+    def failing(setup, tag, code, high_range, temp, amplitude=50e-6):
+        raise thd.spice.SpiceError(f"{tag}: timestep too small")
+
+    monkeypatch.setattr(filterbench.Setup, "from_environment", classmethod(lambda cls: types.SimpleNamespace(temp=27.0)))
+    monkeypatch.setattr(filterbench, "sine_response", failing)
+    assert thd.main(["--code", "32", "--amplitudes", "10,20"]) == 1
+    captured = capsys.readouterr()
+    assert "thd_pct_" not in captured.out
+    assert "timestep too small" in captured.err

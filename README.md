@@ -117,7 +117,7 @@ make test
 every configuration in `signoff/`: trim_mirror, cccii and sikquad. `make` runs the production trim
 at tt and prints f0, Q, the -3 dB frequency and THD. `make crossings` runs each block's bench at the
 crossings of the specification's ranges and at codes 0 and 63, and writes `doc/crossings.md`.
-`make plots` regenerates `doc/response.png`, and `make layout-png` the two layout pictures.
+`make plots` regenerates the datasheet's curves in `doc/` (it runs `make montecarlo` and `make layout-png` too).
 
 The project needs these tools on PATH: ngspice 45, Magic and netgen (for `signoff`'s DRC and LVS),
 Python 3 with NumPy and the klayout module, and `signoff`, the project's sign-off command. The
