@@ -69,18 +69,19 @@ layout-png: layout
 	$(LAYOUT_PYTHON) layout/png.py build/gds/trim_mirror.gds doc/trim_mirror_layout.png
 	$(LAYOUT_PYTHON) layout/png.py build/gds/cccii.gds doc/cccii_layout.png
 
-# Fixed-seed Monte Carlo of untrimmed f0 on the model (tt, 1000 draws, seed 1), against the ten
-# transistor samples of the whole run (seeds 1 to 10). The lpf samples are judged by signoff sim
+# Fixed-seed Monte Carlo of untrimmed f0 on the model (tt, 1000 draws, seed 1), its Rx spread from 30
+# conveyor-bench samples, against the ten transistor samples of the whole run (seeds 1 to 10). The lpf samples are judged by signoff sim
 # too, and a missed row there does not stop this rule: sikquad.montecarlo fails on a missing sample.
 MC_DRAWS ?= 1000
 MC_SEED ?= 1
 MC_JOBS ?= 4
+MC_CONVEYOR_SAMPLES ?= 30
 
 .PHONY: montecarlo
 montecarlo: layout
 	rm -rf build/montecarlo
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/montecarlo/model
-	-signoff sim $(CONFIG) conveyor --corner tt --samples 10 --out build/montecarlo/conveyor -j $(MC_JOBS)
+	-signoff sim $(CONFIG) conveyor --corner tt --samples $(MC_CONVEYOR_SAMPLES) --out build/montecarlo/conveyor -j $(MC_JOBS)
 	-signoff sim $(CONFIG) lpf --corner tt --samples 10 --out build/montecarlo/lpf -j $(MC_JOBS)
 	$(PYTHON) -m sikquad.montecarlo build/montecarlo/model build/montecarlo/conveyor build/montecarlo/lpf doc/montecarlo.png --draws $(MC_DRAWS) --seed $(MC_SEED) > build/montecarlo/montecarlo.txt
 	cat build/montecarlo/montecarlo.txt

@@ -3,7 +3,7 @@
 python3 -m sikquad.montecarlo MODEL_RUN CONVEYOR_RUN LPF_RUN PNG [--draws 1000] [--seed 1]
 
 MODEL_RUN     `signoff sim ... model --corner tt --samples 0` run folder (its model_parameters.json)
-CONVEYOR_RUN  `signoff sim ... conveyor --corner tt --samples 10`: Rx of two conveyors per sample
+CONVEYOR_RUN  `signoff sim ... conveyor --corner tt --samples N`: Rx of two conveyors per sample
 LPF_RUN       `signoff sim ... lpf --corner tt --samples 10`: the transistors' untrimmed f0
 
 Each draw takes the three conveyors' Rx as Rx (1 + e_common + e_own,k), k = cc_in, cc_a, cc_b:
@@ -130,11 +130,13 @@ def summary(values):
             "min": float(np.min(values)), "max": float(np.max(values))}
 
 
-def trimmable_share(result):
-    """Share of draws that the trim brings within the window in both ranges (a failed trim counts out)."""
-    lo, hi = result["trimmed_lo"], result["trimmed_hi"]
-    inside = (np.abs(lo) <= TRIM_WINDOW) & (np.abs(hi) <= TRIM_WINDOW)
-    return float(np.mean(np.where(np.isnan(lo) | np.isnan(hi), False, inside)))
+def trimmable_share(result, ranges=("lo", "hi")):
+    """Share of draws that the trim brings within the window in the ranges (a failed trim counts out)."""
+    inside = np.ones(result["code"].size, dtype=bool)
+    for name in ranges:
+        values = result[f"trimmed_{name}"]
+        inside &= np.where(np.isnan(values), False, np.abs(np.nan_to_num(values, nan=np.inf)) <= TRIM_WINDOW)
+    return float(np.mean(inside))
 
 
 def plot(result, samples, path, draws, seed):
@@ -203,7 +205,8 @@ def main(argv=None):
         for name in ("lo", "hi"):
             values = result[f"trimmed_{name}"][~np.isnan(result[f"trimmed_{name}"])]
             print(f"trimmed_{name}_worst_pct = {float(values[np.argmax(np.abs(values))]):.3f}")
-    print(f"trimmable_within_3pct = {trimmable_share(result):.4f}")
+    print(f"trimmed_lo_within_3pct = {trimmable_share(result, ('lo',)):.4f}")
+    print(f"trimmed_both_within_3pct = {trimmable_share(result):.4f}")
     plot(result, samples, arguments.png, arguments.draws, arguments.seed)
     return 0
 

@@ -76,3 +76,11 @@ def test_a_garbled_sample_log_fails(tmp_path, capsys):
                             str(tmp_path / "mc.png"), "--draws", "4"])
     assert code == 1
     assert "no figure rx2_ohm" in capsys.readouterr().err
+
+
+def test_trimmable_share_counts_each_range_and_failed_trims_out():
+    result = {"trimmed_lo": np.array([0.5, -2.9, 3.5, np.nan]), "trimmed_hi": np.array([3.1, 1.0, 0.0, 0.0]),
+              "code": np.array([30.0, 31.0, 32.0, np.nan])}
+    assert montecarlo.trimmable_share(result, ("lo",)) == pytest.approx(0.5)
+    assert montecarlo.trimmable_share(result, ("hi",)) == pytest.approx(0.75)
+    assert montecarlo.trimmable_share(result) == pytest.approx(0.25)
