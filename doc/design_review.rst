@@ -134,9 +134,12 @@ cases (R1 to R3). Each finding, its fix and the test or run that covers it are l
        frequency.
      - misleads the user
      - The floor is VCM ripple reaching cc_b through its I0 lines, which follow Y (VCM) and charge
-       the trim mirror's output capacitance. The lpf bench prints the least attenuation from
-       10 f0 to 300 MHz in both ranges, held to 35 dB by a row of the project's configuration.
-     - ``lpf`` bench (``stop_min_db``), row stopband.
+       the trim mirror's output capacitance. An RC on cc_b's I0 lines (``i0_filter``, 1 kOhm and
+       20 pF to VCM) returns that capacitance to VCM, and the buffer's output stage runs at
+       980 uA so that VCM stays stiff with wiring in series (design review F1). The lpf bench
+       prints the least attenuation from 10 f0 to 300 MHz in both ranges, held to 35 dB by a row
+       of the project's configuration.
+     - ``lpf`` bench (``stop_min_db``), row stopband; ``make review-f1``.
    * - R9
      - cc_in's R_in moves 1.06 to 1.86 kOhm over +-50 uA, so the input split against 20 kOhm adds
        HD2.

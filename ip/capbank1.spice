@@ -2,8 +2,9 @@
 * UNIT SIZE
 * Sides set on the drawn conveyor, with the switch and wire loads, for f0_hi about 2% above
 * 4 f0_lo at 27 C: the high range falls about 1% more than the low range at -40 C, and the
-* mismatch samples reach -8.5% there with f0_hi 1% above (CI run of the trim bench).
-.param fixed_side=63.38 switched_side=61.56
+* mismatch samples reach -8.5% there with f0_hi 1% above (CI run of the trim bench). Both sides
+* then came down 0.5%: cc_b's I0 line filter lowered f0 about 0.7% at a given code.
+.param fixed_side=63.05 switched_side=61.40
 
 * FIXED PART, ALWAYS ON
 xcf1 TOP BOT sky130_fd_pr__cap_mim_m3_1 w={fixed_side} l={fixed_side} $ C1 high range

@@ -6,7 +6,10 @@ xcc_in VDD VSS VCM IN A P1 N1 VBN VBP cccii
 * cc_a: floating Rx from A to B
 xcc_a VDD VSS B A B P2 N2 VBN VBP cccii
 * cc_b: grounds B through Rx, Z is the output current
-xcc_b VDD VSS VCM B IOUT P3 N3 VBN VBP cccii
+xcc_b VDD VSS VCM B IOUT P3F N3F VBN VBP cccii
+
+* CC_B BIAS LINE FILTERS
+xfilt_b VSS VCM P3 N3 P3F N3F i0_filter
 
 * FILTER CAPACITORS, BOTTOM PLATES ON VCM
 xcap1 VDD VSS A VCM RANGE capbank1

@@ -4,8 +4,8 @@ xm5 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.
 xm8 BIAS_P VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x unit, 10 uA
 xm9 BIAS_P BIAS_P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ pfet diode
 xm10 BIAS_N BIAS_P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 10 uA into xm11
-* xm11 sits at V_DS 0.58 V against 0.9 V on xm7, so the ratio comes out near 45 rather than 37.5.
-xm11 BIAS_N BIAS_N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.5 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ sets xm7 near 490 uA
+* xm11 sits at V_DS 0.58 V against 0.9 V on xm7, so the ratio comes out near 90 rather than 75.
+xm11 BIAS_N BIAS_N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.5 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ sets xm7 near 980 uA
 xrb BIAS_N GATE_N VSS sky130_fd_pr__res_high_po w=0.35 l=95 $ 100 kOhm, coupling corner 0.4 MHz
 
 * INPUT PAIR
@@ -17,11 +17,15 @@ xm3 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58
 xm4 D2 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of xm3
 
 * CLASS AB OUTPUT STAGE
-* xcb drives the sink gate with D2 above 0.4 MHz, so both devices add their gm (12 mS at tt)
-* where the loop gain runs out; xm7 still carries 490 uA at DC, which covers 150 uA of sinking.
-xm6 OUT D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=180 l=0.5 ad=52.2 as=52.2 pd=360.58 ps=360.58 $ 4 mS at 490 uA
-xm7 OUT GATE_N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=180 l=0.5 ad=52.2 as=52.2 pd=360.58 ps=360.58 $ 8 mS at 490 uA
-xcb D2 GATE_N sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, 9x xm7 gate
+* xcb drives the sink gate with D2 above 0.4 MHz, so both devices add their gm (24 mS at tt)
+* where the loop gain runs out; xm7 still carries 980 uA at DC, which covers 150 uA of sinking.
+* The stage runs at twice the current its swing needs: above the loop's crossover its gm alone
+* sets VCM's impedance, and the filter's stopband rests on that with VCM wiring in series.
+xm6a OUT D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=180 l=0.5 ad=52.2 as=52.2 pd=360.58 ps=360.58 $ 8 mS at 980 uA, finger 1
+xm6b OUT D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=180 l=0.5 ad=52.2 as=52.2 pd=360.58 ps=360.58 $ finger 2
+xm7a OUT GATE_N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=180 l=0.5 ad=52.2 as=52.2 pd=360.58 ps=360.58 $ 16 mS at 980 uA, finger 1
+xm7b OUT GATE_N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=180 l=0.5 ad=52.2 as=52.2 pd=360.58 ps=360.58 $ finger 2
+xcb D2 GATE_N sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8 pF, 9x xm7 gate
 
 * MILLER COMPENSATION
 xrz D2 CZ VSS sky130_fd_pr__res_high_po w=1 l=2 $ about 1 kOhm, zero in the left half plane
@@ -34,7 +38,7 @@ xrs OUT SNUBBER VSS sky130_fd_pr__res_high_po w=8 l=1 $ 94 Ohm, near the mid-ban
 xcs SNUBBER VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, corner 0.4 GHz
 
 * WIRE LOAD ESTIMATES
-cw_out OUT VSS 20f $ wire load estimate: output bus along xm6 and xm7 to xcc and xrs, 130 um of metal3 at 0.15 fF/um
-cw_d2 D2 VSS 15f $ wire load estimate: xm2 and xm4 to the xm6 gate, xcb and xrz, 100 um at 0.15 fF/um
-cw_gate_n GATE_N VSS 12f $ wire load estimate: xcb and xrb to the xm7 gate, 80 um at 0.15 fF/um
+cw_out OUT VSS 39f $ wire load estimate: output bus along xm6 and xm7 to xcc and xrs, 260 um of metal3 at 0.15 fF/um
+cw_d2 D2 VSS 24f $ wire load estimate: xm2 and xm4 to the xm6 gates, xcb and xrz, 160 um at 0.15 fF/um
+cw_gate_n GATE_N VSS 21f $ wire load estimate: xcb and xrb to the xm7 gates, 140 um at 0.15 fF/um
 .ends vcm_amp

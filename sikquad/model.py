@@ -13,6 +13,9 @@ against VCM, s = j 2 pi f):
     Zx(s) = (Rx + s Lx) D_zx(s),   D(s) = (r + s / wd) / (1 + s / wd)
     1/Ry = 1/Ry_dc + (1/Ry_hf - 1/Ry_dc) (s / wd) / (1 + s / wd)
 
+cc_b's I0 lines reach it through an RC (i0_filter), so cc_b's terms come from the same bench with
+that filter in its I0 lines; cc_in and cc_a take the plain bench's.
+
 D is the doublet of the top mirror's level shift (a resistor bypassed by a MIM, near 1.5 MHz):
 each term moves from r times its value above wd to its value above wd. The terms are taken at the
 two trim codes, 16 and 48, and each follows I0 = I_u (N0 + code) between and beyond them as a power
@@ -148,11 +151,15 @@ class Filter:
     c2: tuple          # F, bank 2 in (low, high) range
     fixture: Fixture
     rx_scale: tuple = (1.0, 1.0, 1.0)   # Rx of cc_in, cc_a, cc_b against the characterised one
+    conveyor_b: tuple = None            # cc_b's terms, with its I0 line filter; None: as the others
 
     def conveyors(self, high_range, code):
         """cc_in, cc_a and cc_b in the range at the code, each with its own Rx."""
-        base = at_code(self.conveyor[0][high_range], self.conveyor[1][high_range], code)
-        return {name: dataclasses.replace(base, rx=base.rx * scale) for name, scale in zip(WIRING, self.rx_scale)}
+        plain = at_code(self.conveyor[0][high_range], self.conveyor[1][high_range], code)
+        filtered = plain if self.conveyor_b is None else at_code(self.conveyor_b[0][high_range],
+                                                                 self.conveyor_b[1][high_range], code)
+        return {name: dataclasses.replace(base, rx=base.rx * scale)
+                for name, base, scale in zip(WIRING, (plain, plain, filtered), self.rx_scale)}
 
     def rx_exponent(self):
         """m of Rx ~ I0^-m, low range terms."""
@@ -416,10 +423,31 @@ def _with_code(text, code):
     return text.replace(line, " ".join(fields[:5] + bits + fields[11:]))
 
 
-def _conveyor_ports(setup, code):
+FILTERED_DEVICES = ("xdut", "xopen", "xshort")
+
+
+def _with_i0_filter(text):
+    """The bench with each conveyor under test fed through i0_filter, as cc_b is in the core."""
+    lines = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0] in FILTERED_DEVICES:
+            source, sink = fields[6], fields[7]
+            fields[6], fields[7] = source + "F", sink + "F"
+            lines.append(" ".join(fields))
+            lines.append(f"xfilt_{fields[0]} 0 VCM {source} {sink} {source}F {sink}F i0_filter")
+        else:
+            lines.append(line)
+    if len(lines) == len(text.splitlines()):
+        raise spice.SpiceError("no conveyor under test to filter in the bench")
+    return "\n".join(lines) + "\n"
+
+
+def _conveyor_ports(setup, code, filtered=False):
     """Port terms of the conveyor bench (benches/conveyor.sp) at a code, against frequency."""
-    tag = f"conveyor_c{code}"
-    spice.run(_with_code(_bench_text(setup, "conveyor.sp"), code), setup.workdir, tag)
+    tag = f"conveyor_c{code}" + ("_b" if filtered else "")
+    text = _with_code(_bench_text(setup, "conveyor.sp"), code)
+    spice.run(_with_i0_filter(text) if filtered else text, setup.workdir, tag)
     folder = setup.workdir / tag
     folder.mkdir(exist_ok=True)
     for port in ("x", "y", "z", "x2"):
@@ -427,9 +455,11 @@ def _conveyor_ports(setup, code):
     return post.conveyor_ports(folder)
 
 
-def _conveyor_noise(setup):
+def _conveyor_noise(setup, filtered=False):
     """Z noise current densities (A^2/Hz) with X open and with X on VCM (benches/conveyor_noise.sp)."""
-    spice.run(_bench_text(setup, "conveyor_noise.sp"), setup.workdir, "conveyor_noise")
+    text = _bench_text(setup, "conveyor_noise.sp")
+    spice.run(_with_i0_filter(text) if filtered else text, setup.workdir,
+              "conveyor_noise" + ("_b" if filtered else ""))
     spectra = {}
     for case in ("open", "short"):
         table = spice.read_table(setup.workdir / f"noise_{case}.txt", 2)
@@ -495,36 +525,47 @@ def _passives(setup):
 NOISE_FIELDS = ("en_white", "en_corner", "in_white", "in_corner")
 
 
+def _with_noise(pairs, setup, filtered):
+    """Each (low, high) pair with its noise, referred at the noise bench's code, the same at both codes."""
+    noise = _conveyor_noise(setup, filtered)
+    referred = [refer_noise(at_code(pairs[0][high], pairs[1][high], NOISE_CODE), *noise) for high in (0, 1)]
+    return tuple(tuple(dataclasses.replace(pair[high], **{f: getattr(referred[high], f) for f in NOISE_FIELDS})
+                       for high in (0, 1)) for pair in pairs)
+
+
 def characterise(setup):
-    """The model's parameters at the corner from single-conveyor and passive runs."""
+    """The model's parameters at the corner from single-conveyor and passive runs: cc_in and cc_a as
+    the conveyor bench's conveyor, cc_b as the same with its I0 line filter."""
     ports = {code: _conveyor_ports(setup, code) for code in TRIM_CODES}
+    ports_b = {code: _conveyor_ports(setup, code, filtered=True) for code in TRIM_CODES}
     rx_dc = {code: post._at(freq, table["zx"], LOW_FREQUENCY).real for code, (freq, table) in ports.items()}
     c1, c2, fixture = _passives(setup)
     # the terms at each code are matched at each range's f0 at that code, found by the model itself
     at = {code: (F0_LOW, F0_HIGH) for code in TRIM_CODES}
     for _ in range(3):
         filt = Filter(conveyor=tuple(fit_conveyor(*ports[code], at[code]) for code in TRIM_CODES),
+                      conveyor_b=tuple(fit_conveyor(*ports_b[code], at[code]) for code in TRIM_CODES),
                       c1=c1, c2=c2, fixture=fixture)
         at = {code: tuple(f0_q(filt, code, high)[0] for high in (False, True)) for code in TRIM_CODES}
-    # noise at the noise bench's code, referred to X with the terms there, the same at both codes
-    noise = _conveyor_noise(setup)
-    referred = [refer_noise(at_code(filt.conveyor[0][high], filt.conveyor[1][high], NOISE_CODE), *noise)
-                for high in (0, 1)]
-    conveyors = tuple(tuple(dataclasses.replace(pair[high], **{f: getattr(referred[high], f) for f in NOISE_FIELDS})
-                            for high in (0, 1)) for pair in filt.conveyor)
-    return dataclasses.replace(filt, conveyor=conveyors), rx_dc
+    return dataclasses.replace(filt, conveyor=_with_noise(filt.conveyor, setup, False),
+                               conveyor_b=_with_noise(filt.conveyor_b, setup, True)), rx_dc
 
 
 def parameters(filt):
-    return {"codes": list(TRIM_CODES),
-            "conveyor": [[dataclasses.asdict(c) for c in pair] for pair in filt.conveyor],
+    def sets(pairs):
+        return [[dataclasses.asdict(c) for c in pair] for pair in pairs]
+    return {"codes": list(TRIM_CODES), "conveyor": sets(filt.conveyor),
+            "conveyor_b": None if filt.conveyor_b is None else sets(filt.conveyor_b),
             "c1": list(filt.c1), "c2": list(filt.c2), "fixture": dataclasses.asdict(filt.fixture)}
 
 
 def from_parameters(data):
     if list(data["codes"]) != list(TRIM_CODES):
         raise measure.MeasureError(f"parameters taken at codes {data['codes']}, not {TRIM_CODES}")
-    return Filter(conveyor=tuple(tuple(Conveyor(**c) for c in pair) for pair in data["conveyor"]),
+
+    def sets(pairs):
+        return None if pairs is None else tuple(tuple(Conveyor(**c) for c in pair) for pair in pairs)
+    return Filter(conveyor=sets(data["conveyor"]), conveyor_b=sets(data.get("conveyor_b")),
                   c1=tuple(data["c1"]), c2=tuple(data["c2"]), fixture=Fixture(**data["fixture"]))
 
 
@@ -532,9 +573,22 @@ def _print_parameters(filt, rx_dc):
     for code in TRIM_CODES:
         print(f"rx_dc_ohm_c{code} = {rx_dc[code]:.2f}")
     print(f"rx_exponent_m = {rx_exponent(rx_dc[TRIM_CODES[0]], rx_dc[TRIM_CODES[1]]):.4f}")
-    for code, pair in zip(TRIM_CODES, filt.conveyor):
+    variants = [("", filt.conveyor)] + ([("_b", filt.conveyor_b)] if filt.conveyor_b is not None else [])
+    for suffix, pairs in variants:
+        _print_sets(pairs, suffix)
+    for suffix, pairs in variants:
+        cc = pairs[0][NOISE_HIGH_RANGE]
+        print(f"en_nv_rthz{suffix} = {math.sqrt(cc.en_white) * 1e9:.3f}")
+        print(f"en_corner_khz{suffix} = {cc.en_corner / 1e3:.2f}")
+        print(f"in_pa_rthz{suffix} = {math.sqrt(cc.in_white) * 1e12:.3f}")
+        print(f"in_corner_khz{suffix} = {cc.in_corner / 1e3:.2f}")
+    _print_passives(filt)
+
+
+def _print_sets(pairs, suffix):
+    for code, pair in zip(TRIM_CODES, pairs):
         for cc, name in zip(pair, ("lo", "hi")):
-            tag = f"{name}_c{code}"
+            tag = f"{name}_c{code}{suffix}"
             print(f"rx_ohm_{tag} = {cc.rx:.2f}")
             print(f"lx_nh_{tag} = {cc.lx * 1e9:.2f}")
             print(f"alpha0_{tag} = {cc.alpha0:.5f}")
@@ -550,11 +604,9 @@ def _print_parameters(filt, rx_dc):
             print(f"r_zx_{tag} = {cc.r_zx:.5f}")
             print(f"r_alpha_{tag} = {cc.r_alpha:.5f}")
             print(f"r_beta_{tag} = {cc.r_beta:.5f}")
-    cc = filt.conveyor[0][NOISE_HIGH_RANGE]
-    print(f"en_nv_rthz = {math.sqrt(cc.en_white) * 1e9:.3f}")
-    print(f"en_corner_khz = {cc.en_corner / 1e3:.2f}")
-    print(f"in_pa_rthz = {math.sqrt(cc.in_white) * 1e12:.3f}")
-    print(f"in_corner_khz = {cc.in_corner / 1e3:.2f}")
+
+
+def _print_passives(filt):
     for name, caps in (("c1", filt.c1), ("c2", filt.c2)):
         print(f"{name}_lo_pf = {caps[0] * 1e12:.4f}")
         print(f"{name}_hi_pf = {caps[1] * 1e12:.4f}")

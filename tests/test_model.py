@@ -228,3 +228,23 @@ def test_with_code_sets_the_bits():
     assert "xtrim VDD 0 VBN VBP 0 0 0 0 VDD 0 P1" in model._with_code(text, 16)
     assert "xtrim VDD 0 VBN VBP 0 0 0 0 VDD VDD P1" in model._with_code(text, 48)
     assert "xtrim VDD 0 VBN VBP VDD 0 0 0 0 0 P1" in model._with_code(text, 1)
+
+
+def test_the_i0_filter_goes_into_the_lines_of_the_conveyor_under_test_only():
+    text = ("title\nxdut VDD 0 Y XM Z P1 N1 VBN VBP cccii\nxcc_2 VDD 0 VCM X2 VCM P2 N2 VBN VBP cccii\n")
+    filtered = model._with_i0_filter(text)
+    assert "xdut VDD 0 Y XM Z P1F N1F VBN VBP cccii" in filtered
+    assert "xfilt_xdut 0 VCM P1 N1 P1F N1F i0_filter" in filtered
+    assert "xcc_2 VDD 0 VCM X2 VCM P2 N2 VBN VBP cccii" in filtered
+    with pytest.raises(model.spice.SpiceError):
+        model._with_i0_filter("title\nxcc_2 VDD 0 VCM X2 VCM P2 N2 VBN VBP cccii\n")
+
+
+def test_cc_b_takes_its_own_terms():
+    filt = biquad()
+    other = dataclasses.replace(ideal(), rx=2 * R)
+    filt = dataclasses.replace(filt, conveyor_b=((other, other), (other, other)))
+    conveyors = filt.conveyors(False, 32)
+    assert conveyors["cc_b"].rx == pytest.approx(2 * R)
+    assert conveyors["cc_a"].rx == pytest.approx(R) and conveyors["cc_in"].rx == pytest.approx(R)
+    assert model.from_parameters(model.parameters(filt)) == filt

@@ -110,7 +110,7 @@ Attempt 1: VBN and VBP are low-passed in the bias (50 kOhm and 5 pF), because th
 reached the output through every conveyor's I_B: +0.45 dB. The remaining shares are printed by the
 noise bench. cc_b's FVF mirror devices lead, then the trim mirror, then the load.
 
-## Stopband with 100 Ohm on VCM (open)
+## Stopband with 100 Ohm on VCM (closed by the I0 line filter, below)
 The design review's F1 case, 100 Ohm in series with the buffer output (`make review-f1`), gives
 32.2, 34.7 and 29.7 dB at 10 f0 at tt, ss_cold and ff_hot, under the 35 dB of row main. Moving the
 bank bottom plates to VCM is not enough on its own, because beta lags near 20 MHz and the return
@@ -207,7 +207,7 @@ f0_trim_hi at 2.71% on its worst sample and f0_temp from -7.74 to +7.28% over th
 five corners (trim bench, `signoff sim signoff/sikquad.toml trim --samples 10`). Both margins are
 thin; the drift itself is the lever left.
 
-## Stopband under 35 dB from 40 to 60 MHz (open)
+## Stopband under 35 dB from 40 to 60 MHz (closed, attempt 4 below)
 The lpf bench's least attenuation of v(OUT, VCM) from 10 f0 to 300 MHz is 31.8 dB at ff_hot in the
 CI run. Scratch decks, one change at a time at ff_hot: an ideal VCM gives 42.2 dB, ideal I0
 currents into cc_b 42.0 dB, ideal cc_in or cc_a move it by 0.5 dB or less, so the floor is VCM
@@ -261,3 +261,23 @@ low / high range:
   the flat codes. Not built.
 The cases that miss are not trimmed states: the production trim picks codes 14 to 49 at these
 crossings (44 at sf, 1.71 V, -40 C and 49 at ff, 1.71 V, 85 C with passives high).
+
+## Stopband: the fix (attempts 2 to 4)
+Attempt 2, an RC on cc_b's I0 lines. Ideal isolation of cc_b's I0 lines (1 H chokes, scratch
+decks at ff_hot) gave 40.6 dB, so the floor is the trim mirror's output capacitance that cc_b's
+lines charge from VCM. A series 1 kOhm with 10 pF from the mirror side to VCM returns that
+capacitance to VCM above 16 MHz: 40.9 dB at ff_hot and 42.2 dB or more at the other corners, SNR
+58.84 dB. The F1 case (100 Ohm on VCM) stayed at 33.8 dB at ff_hot, because the ripple then reaches
+IOUT by other paths too (ideal isolation of all three conveyors' lines gave 35.2 dB). A damped decap
+on VCM resonated with the buffer and was dropped.
+
+Attempt 3, a larger RC (2 kOhm, 20 pF) and the buffer's output stage at 980 uA, which halves VCM's
+impedance above the loop's crossover: stopband 42.2 dB, F1 38.1, 38.9 and 35.9 dB. But f0 fell 0.7%
+at a given code, fs_hot_lv trimmed one code higher, and the whole run read f0_temp_corners 8.16%
+(high range, 85 C) and f0_trim_hi 3.06% on tt sample 8.
+
+Attempt 4, kept: the RC at 1 kOhm and 20 pF (`i0_filter`, 19 mV of I0-source V_DS), the buffer at
+980 uA (idd 1.34 mA) and both banks' sides 0.5% smaller, so that f0 at a given code is back where it
+was. Stopband 42.2 dB at worst, F1 37.9, 38.8 and 35.7 dB at 10 f0 (`make review-f1`). The model
+then read Q 0.038 high at fs_hot_lv (row model_q), because it built cc_b from the plain conveyor
+bench; cc_b's terms now come from the same bench with `i0_filter` in its I0 lines.
