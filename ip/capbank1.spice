@@ -3,8 +3,10 @@
 * Sides set on the drawn conveyor, with the switch and wire loads, for f0_hi about 2% above
 * 4 f0_lo at 27 C: the high range falls about 1% more than the low range at -40 C, and the
 * mismatch samples reach -8.5% there with f0_hi 1% above (CI run of the trim bench). Both sides
-* then came down 0.5%: cc_b's I0 line filter lowered f0 about 0.7% at a given code.
-.param fixed_side=63.05 switched_side=61.40
+* then came down 0.5%: cc_b's I0 line filter lowered f0 about 0.7% at a given code. The fixed
+* side then went up 0.27% and the switched side down 0.1%, for f0_hi 0.4% lower against f0_lo:
+* make crossings read f0_trim_hi 3.23% at ff, 1.71 V, 85 C with passives high.
+.param fixed_side=63.22 switched_side=61.34
 
 * FIXED PART, ALWAYS ON
 xcf1 TOP BOT sky130_fd_pr__cap_mim_m3_1 w={fixed_side} l={fixed_side} $ C1 high range

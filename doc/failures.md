@@ -281,3 +281,11 @@ Attempt 4, kept: the RC at 1 kOhm and 20 pF (`i0_filter`, 19 mV of I0-source V_D
 was. Stopband 42.2 dB at worst, F1 37.9, 38.8 and 35.7 dB at 10 f0 (`make review-f1`). The model
 then read Q 0.038 high at fs_hot_lv (row model_q), because it built cc_b from the plain conveyor
 bench; cc_b's terms now come from the same bench with `i0_filter` in its I0 lines.
+
+## f0_trim_hi 3.2% at ff, 1.71 V, 85 C with passives high
+After the I0 line filter and the banks' re-centring, `make crossings` read f0_trim_hi 3.23% and
+f0_temp +7.93% (high range, 85 C) at ff, 1.71 V, 85 C with passives high: the high range sat 0.5%
+higher against the low range than before. Both banks' fixed side went up 0.27% and the switched side
+down 0.1%, which lowers f0_hi by about 0.4% against f0_lo. The trim bench at that crossing then read
+f0_trim_hi 2.70% and f0_temp up to +7.41%, at sf, 1.71 V, -40 C f0_temp -7.75% (high range), the
+cold end's margin that this ratio trades against.
