@@ -85,3 +85,10 @@ montecarlo: layout
 	-signoff sim $(CONFIG) lpf --corner tt --samples 10 --out build/montecarlo/lpf -j $(MC_JOBS)
 	$(PYTHON) -m sikquad.montecarlo build/montecarlo/model build/montecarlo/conveyor build/montecarlo/lpf doc/montecarlo.png --draws $(MC_DRAWS) --seed $(MC_SEED) > build/montecarlo/montecarlo.txt
 	cat build/montecarlo/montecarlo.txt
+
+# The datasheet's tables and the README's results table, from the last whole run of sikquad
+# (generated; commit them with this rule)
+RUN_NOTE ?= the last `signoff run signoff/sikquad.toml` in build/signoff/sikquad
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) -m sikquad.datasheet build/signoff/sikquad/spec doc/datasheet.md --readme README.md --run "$(RUN_NOTE)"

@@ -1,6 +1,6 @@
 """Datasheet tables from a whole `signoff run` of signoff/sikquad.toml.
 
-python3 -m sikquad.datasheet SPEC_FOLDER DATASHEET.md [--run TEXT]
+python3 -m sikquad.datasheet SPEC_FOLDER DATASHEET.md [--run TEXT] [--readme README.md]
 
 SPEC_FOLDER is the run's spec/ folder (values.csv, and spec/model/CORNER/command.log for the model's
 parameters). The tables between the datasheet's 'generated' markers are replaced; the rest of the
@@ -31,6 +31,9 @@ BENCHES = {
     "model_trim": ("model against the extracted core", "after"),
 }
 CORNER_ORDER = ("tt", "ss_cold", "ff_hot", "ss_cold_rc_low", "fs_hot_lv")
+# rows judged on the mismatch samples alone take their typical figure from the nominal corner row
+TYPICAL_FROM = {"f0_trim_lo": "f0_trim_lo_corners", "f0_trim_hi": "f0_trim_hi_corners", "f0_temp": "f0_temp_corners",
+                "q": "q_corners", "thd": "thd_corners", "thd_stretch": "thd_corners"}
 
 
 class DatasheetError(RuntimeError):
@@ -87,7 +90,7 @@ def read_values(path):
 
 def is_typical(where):
     """The tt corner without mismatch, at its own or the row's temperature."""
-    return where == "tt" or where.startswith("tt temp=")
+    return "sample" not in where and (where == "tt" or where.startswith("tt temp="))
 
 
 def summarise(row, measured):
@@ -111,13 +114,40 @@ def electrical_table(values, specs):
                          "not measured in this run |")
             continue
         typical, worst, where, status = summarise(row, values[row["name"]])
+        if not typical and TYPICAL_FROM.get(row["name"]) in values:
+            typical = [value for where_, value in values[TYPICAL_FROM[row["name"]]] if is_typical(where_)]
         typical_text = ", ".join(f"{v:.4g}" for v in typical)
         lines.append(f"| {row['name']}: {about} | {limit_text(row)} | {typical_text} | {worst:.4g} | {where} | "
                      f"{source} | {trim_state} | {status} |")
     return "\n".join(lines)
 
 
+def results_table(values, specs):
+    """The README's shorter table: each row's worst figure, where, and status."""
+    lines = ["| row | limit | worst | where worst | source | trim | status |", "|---|---|---|---|---|---|---|"]
+    for row in specs:
+        bench = row["figure"].split(".", 1)[0]
+        source, trim_state = BENCHES.get(bench, ("extracted core", "before"))
+        if row["name"] not in values:
+            lines.append(f"| {row['name']} | {limit_text(row)} | | | {source} | {trim_state} | not measured |")
+            continue
+        _, worst, where, status = summarise(row, values[row["name"]])
+        lines.append(f"| {row['name']} | {limit_text(row)} | {worst:.4g} | {where} | {source} | {trim_state} | {status} |")
+    return "\n".join(lines)
+
+
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+)$")
+
+
+def _log_figures(log):
+    if not log.is_file():
+        raise DatasheetError(f"{log} was not written")
+    figures = {}
+    for line in log.read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures.setdefault(match.group(1), []).append(float(match.group(2)))
+    return figures
 
 
 def model_parameters(spec_folder):
@@ -125,13 +155,7 @@ def model_parameters(spec_folder):
     found = {}
     for corner in CORNER_ORDER:
         log = pathlib.Path(spec_folder) / "model" / corner / "command.log"
-        if not log.is_file():
-            raise DatasheetError(f"{log} was not written")
-        figures = {}
-        for line in log.read_text().splitlines():
-            match = FIGURE.match(line.strip())
-            if match:
-                figures.setdefault(match.group(1), float(match.group(2)))
+        figures = {name: values[0] for name, values in _log_figures(log).items()}
         if "rx_exponent_m" not in figures:
             raise DatasheetError(f"{log} holds no model parameters")
         found[corner] = figures
@@ -197,17 +221,6 @@ def parameter_table(parameters):
     return "\n".join(lines)
 
 
-def _log_figures(log):
-    if not log.is_file():
-        raise DatasheetError(f"{log} was not written")
-    figures = {}
-    for line in log.read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures.setdefault(match.group(1), []).append(float(match.group(2)))
-    return figures
-
-
 def prediction_table(spec_folder):
     """The model's f0, Q, trim code and SNR beside the transistors', each corner."""
     lines = ["| corner | f0 RANGE 0, model / transistors (MHz) | f0 RANGE 1 (MHz) | Q RANGE 0, code 32 | "
@@ -241,6 +254,7 @@ def main(argv=None):
     parser.add_argument("spec_folder")
     parser.add_argument("datasheet")
     parser.add_argument("--run", default="", help="the run that made the figures, printed under the tables")
+    parser.add_argument("--readme", help="also replace the README's results table")
     arguments = parser.parse_args(sys.argv[1:] if argv is None else argv)
     try:
         spec_folder = pathlib.Path(arguments.spec_folder)
@@ -253,6 +267,9 @@ def main(argv=None):
         text = replace_block(text, "model parameters", parameters + note)
         text = replace_block(text, "model predictions", prediction_table(spec_folder) + note)
         path.write_text(text)
+        if arguments.readme:
+            readme = pathlib.Path(arguments.readme)
+            readme.write_text(replace_block(readme.read_text(), "results", results_table(values, rows()) + note))
     except (DatasheetError, OSError, tomllib.TOMLDecodeError, KeyError) as error:
         print(f"datasheet failed: {error}", file=sys.stderr)
         return 1

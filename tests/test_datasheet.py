@@ -61,3 +61,24 @@ def test_the_configuration_s_rows_include_the_locked_file():
     names = [row["name"] for row in datasheet.rows()]
     assert names[0] == "f0_trim_lo"
     assert "model_f0" in names and "stopband" in names
+
+
+def test_typical_is_tt_without_mismatch():
+    assert datasheet.is_typical("tt") and datasheet.is_typical("tt temp=27")
+    assert not datasheet.is_typical("tt temp=27 sample 3")
+    assert not datasheet.is_typical("tt sample 1")
+    assert not datasheet.is_typical("ss_cold temp=27")
+
+
+def test_a_sampled_row_takes_its_typical_figure_from_the_corner_row():
+    values = {"f0_trim_lo": [("tt temp=27 sample 1", -0.3), ("tt temp=27 sample 2", 0.5)],
+              "f0_trim_lo_corners": [("tt temp=27", 0.12), ("ss_cold temp=27", -0.5)]}
+    table = datasheet.electrical_table(values, [ROW])
+    assert "| 0.12 | 0.5 | tt temp=27 sample 2 |" in table
+
+
+def test_the_readme_table_names_each_row_once_with_its_worst():
+    values = {"f0_trim_lo": [("tt temp=27 sample 1", -0.3), ("tt temp=27 sample 2", 0.5)]}
+    table = datasheet.results_table(values, [ROW, dict(ROW, name="other")])
+    assert "| f0_trim_lo | -3 .. 3 % | 0.5 | tt temp=27 sample 2 | extracted core | after | met |" in table
+    assert "| other | -3 .. 3 % | | | extracted core | after | not measured |" in table

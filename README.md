@@ -12,7 +12,7 @@ current to Z.
 ```
  T[5:0]                       RANGE
    |                            |
- [bias]--VBN/VBP-->[trim_mirror]--I0 (source + sink) x3--> cc_in, cc_a, cc_b
+ [bias]--VBN/VBP-->[trim_mirror]--I0 (source + sink) x3--> cc_in, cc_a, [i0_filter] cc_b
  constant-gm on res_high_po, start-up
  [vref_div] VDD/2 --> [vcm_amp] class-AB Miller follower --> VCM (pin)
 
@@ -53,42 +53,90 @@ take the followers' gates, so each copy's V_DS stays near its shunt's.
 
 ## Results
 
-| row | limit | worst | least .. greatest | where worst | trim | status |
+<!-- generated results: begin -->
+| row | limit | worst | where worst | source | trim | status |
 |---|---|---|---|---|---|---|
-| f0_trim_lo: f0 error, low range, 27 C | -3 .. 3 % | -0.72 % | -0.72 .. 0.55 | tt sample 4 | after | met |
-| f0_trim_hi: f0 error, high range, same code, 27 C | -3 .. 3 % | 2.71 % | 0.89 .. 2.71 | tt sample 8 | after | met |
-| f0_temp: f0 error at -40 and 85 C, code held, both ranges | -8 .. 8 % | -7.74 % | -7.74 .. 5.15 | tt sample 2 | after | met |
-| q: Q, both ranges, 27, -40 and 85 C | 0.60 .. 0.81 | 0.762 | 0.655 .. 0.762 | tt sample 5 | after | met |
-| the four trim rows at every corner, no mismatch (project rows) | as above | f0_temp 7.28 % | f0_temp -6.07 .. 7.28 | fs_hot_lv | after | met |
-| thd: THD, 50 uA peak, 100 kHz, both ranges | at most 1 % | 0.652 % | 0.225 .. 0.652 | tt sample 4 | after | met |
-| thd_corners (project row): THD at every corner, no mismatch | at most 1 % | 0.993 % | 0.286 .. 0.993 | ss_cold_rc_low | after | met |
-| thd_stretch (stretch) | at most 0.3 % | 0.993 % | 0.286 .. 0.993 | ss_cold_rc_low | after | missed, gates nothing |
-| snr: output SNR, high range, 1 kHz .. 20 MHz, estimated from .noise | at least 58 dB | 58.32 dB | | tt | before (code 32) | met |
-| idd: supply current, idle | at most 2 mA | 0.854 mA | | tt | before (code 32) | met |
-| startup: I0 within 1% after a 10 us ramp | at most 5 us | 2.72 us | 0 .. 2.72 | ss_cold | before (code 32) | met |
-| main_tt: untrimmed f0 at code 32, low range | -5 .. 5 % | -3.09 % | | tt | before | met |
-| main: attenuation at 10 f0, low range | at least 35 dB | 35.37 dB | 35.37 .. 46.22 | ff_hot | before (code 32) | met |
-| out_pole: output pole, -40 and 85 C | at least 30 MHz | 33.4 MHz | 33.4 .. 60.3 | ss_cold, 85 C | before (code 32) | met |
-| vcm_pm: phase margin of the VCM buffer, both ranges | at least 45 deg | 82.3 deg | 82.3 .. 90.9 | ff_hot | not trimmed | met |
-| model_f0: model f0 against the transistors, both ranges | -3 .. 3 % | -2.22 % | -2.22 .. 1.26 | ss_cold | before (code 32) | met |
-| stopband (project row): least attenuation of v(OUT, VCM), 10 f0 .. 300 MHz | at least 35 dB | 31.77 dB | 31.77 .. 38.67 | ff_hot | before (code 32) | missed, pending |
+| f0_trim_lo | -3 .. 3 % | -0.8005 | tt temp=27 sample 5 | extracted core | after | met |
+| f0_trim_hi | -3 .. 3 % | 2.167 | tt temp=27 sample 7 | extracted core | after | met |
+| f0_temp | -8 .. 8 % | -7.729 | tt temp=27 sample 1 | extracted core | after | met |
+| q | 0.6 .. 0.81 | 0.7499 | tt temp=27 sample 1 | extracted core | after | met |
+| thd | at most 1 % | 0.8297 | tt sample 8 | extracted core | after | met |
+| thd_stretch | at most 0.3 % | 0.9894 | ss_cold_rc_low | extracted core | after | missed, stretch |
+| snr | at least 58 dB | 58.88 | tt | extracted core, .noise estimate | before, code 32 | met |
+| idd | at most 2 mA | 1.34 | tt | extracted core | before, code 32 | met |
+| startup | at most 5 us | 3.052 | ss_cold | extracted core | before, code 32 | met |
+| main_tt | -5 .. 5 % | -2.993 | tt | extracted core | before, code 32 | met |
+| main | at least 35 dB | 41.52 | ss_cold | extracted core | before, code 32 | met |
+| out_pole | at least 30 MHz | 36.21 | ss_cold temp=85 | extracted core | before, code 32 | met |
+| vcm_pm | at least 45 deg | 88.28 | ff_hot | extracted core | before, code 32 | met |
+| model_f0 | -3 .. 3 % | -2.326 | ss_cold | model against the extracted core | before, code 32 | met |
+| stopband | at least 35 dB | 42.21 | ss_cold | extracted core | before, code 32 | met |
+| f0_trim_lo_corners | -3 .. 3 % | 0.5059 | ff_hot temp=27 | extracted core | after | met |
+| f0_trim_hi_corners | -3 .. 3 % | 1.567 | ss_cold temp=27 | extracted core | after | met |
+| f0_temp_corners | -8 .. 8 % | 7.143 | fs_hot_lv temp=27 | extracted core | after | met |
+| q_corners | 0.6 .. 0.81 | 0.7542 | fs_hot_lv temp=27 | extracted core | after | met |
+| thd_corners | at most 1 % | 0.9894 | ss_cold_rc_low | extracted core | after | met |
+| model_q | -0.03 .. 0.03 | 0.0265 | fs_hot_lv | model against the extracted core | before, code 32 | met |
+| model_snr | -1 .. 1 dB | -0.385 | ss_cold_rc_low | model against the extracted core | before, code 32 | met |
+| model_code | -1 .. 1 | 0.45 | ss_cold_rc_low temp=27 | model against the extracted core | after | met |
+| model_q_trimmed | -0.03 .. 0.03 | 0.0284 | ss_cold temp=27 | model against the extracted core | after | met |
 
-Every figure is from one `.ci/run` of this tree in a fresh clone (`make test`, 9 minutes on
-8 cores), whose `signoff run signoff/sikquad.toml` ends SIGNOFF OPEN: the corners tt, ss_cold and
-ff_hot of the locked limits, the crossings ss_cold_rc_low (ss, 1.71 V, -40 C, passives low) and
-fs_hot_lv (fs, 1.71 V, 85 C) added by the project, and the ten fixed-seed mismatch samples at tt
-on the rows that have them. The conveyor and the trim mirror are simulated on their extraction
-(parasitic capacitance only); the bias, banks, signal ground and load are schematics with wire-load
-estimates (signoff labels such a mixed run "on the schematic"). "After" means at the code that the
-production trim chose in that run. The SNR is an estimate from .noise. The model's figure is from
-`sikquad/model.py`, compared with the transistor filter. The same run ends SIGNOFF PASS for
-`signoff/cccii.toml` and `signoff/trim_mirror.toml`. The record of the other crossings and of codes
-0 and 63 is `doc/crossings.md` (`make crossings`).
+Generated by `python3 -m sikquad.datasheet` from `signoff run signoff/sikquad.toml --release` of this tree on 2026-12-24, which ended SIGNOFF PASS.
+<!-- generated results: end -->
+
+Every figure is from one `signoff run signoff/sikquad.toml --release` of this tree, at the corners
+tt, ss_cold and ff_hot of the locked limits and the crossings ss_cold_rc_low (ss, 1.71 V, -40 C,
+passives low) and fs_hot_lv (fs, 1.71 V, 85 C) added by the project, with ten fixed-seed mismatch
+samples at tt on the rows that have them. The conveyor and the trim mirror are simulated on their
+extraction (parasitic capacitance only); the bias, banks, signal ground, I0 line filter and load are
+schematics with wire-load estimates (signoff labels such a mixed run "on the schematic"). "After"
+means at the code that the production trim chose in that run. The SNR is an estimate from .noise.
+The datasheet (`doc/datasheet.md`) gives each row's typical figure beside its worst, and the tables
+here and there are written from the same run by `make datasheet`. The record of the other crossings
+and of codes 0 and 63 is `doc/crossings.md` (`make crossings`).
+
+`signoff run --release` applies the release bars, under which an open item fails. On 2026-12-24 it
+ended SIGNOFF PASS for each configuration: `signoff/trim_mirror.toml` and `signoff/cccii.toml`
+(DRC, LVS, extraction, their own rows and layout faults) and `signoff/sikquad.toml` (every row
+above at every corner and sample, and both circuit faults caught). The stretch row thd_stretch
+(0.3%) is missed and gates nothing. `signoff/pending` holds no signoff item; it lists THD at the
+fixed code 0 at the hot and mixed crossings of `make crossings`, which no trimmed part reaches and
+which four recorded attempts did not bring under 1% (doc/failures.md).
 
 The production trim measures f0 at codes 16 and 48 in the low range at 27 C, fits f0 against I0
 as a power law, computes the code and checks one neighbour (`sikquad/trim.py`). The high range
 uses the same code. Rows that are not met yet, and every part not built yet, are listed with their
 figures in `signoff/pending`.
+
+## The model
+
+`sikquad/model.py` predicts f0, Q, the trim code and the output noise from scalar terms that the
+single-conveyor bench gives at each corner: Rx, alpha and beta (each with one pole), the Y and Z
+ports as R || C, the X port's excess phase as a series inductance, and a doublet near 1.5 MHz that
+the conveyor's level shift puts into every port. The terms are taken at the trim codes 16 and 48
+and follow I0 as power laws; cc_b's come from the same bench with its I0 line filter. The banks
+enter as their simulated capacitances, the source and load as the fixture's. The command benches
+`model` and `model_trim` print the model's figures beside the transistors' at every corner, and
+rows hold them together: model_f0 (the specification's), model_q, model_q_trimmed, model_code and
+model_snr (the project's, with the tolerances the model meets). `make montecarlo` runs 1000
+fixed-seed draws of the untrimmed f0 at tt on the model, with the Rx spread taken from 30 samples of
+the conveyor bench and the kit's MIM matching, and compares them with the ten transistor samples;
+the datasheet gives the figures and the histogram.
+
+## Planted faults
+
+Each configuration plants faults that CI must catch (`tests/faults/`, each a patch whose first
+lines say that it is a deliberate test bug):
+
+| fault | configuration | what it breaks | caught by |
+|---|---|---|---|
+| start_kick_grounded | sikquad | the bias's start-up kick device has its gate on VSS | row startup |
+| capbank2_unit_past_switch | sikquad | one switched unit of capbank2 wired past the range switch, so the model's C2 in the high range grows by half | row q_corners |
+| loop_pwell_no_dnwell | cccii | a loop nfet's p-well drawn without its deep n-well | lvs |
+| trim_fingers_crossed | trim_mirror | two common-centroid fingers crossed in the wiring | lvs |
+
+sikquad has no logic: the trim bits and RANGE drive transistor inverters inside trim_mirror and the
+banks, so there is no logic bench, reset test or OpenROAD flow, and no logic fault.
 
 ## The drawn core
 
@@ -117,10 +165,13 @@ make test
 every configuration in `signoff/`: trim_mirror, cccii and sikquad. `make` runs the production trim
 at tt and prints f0, Q, the -3 dB frequency and THD. `make crossings` runs each block's bench at the
 crossings of the specification's ranges and at codes 0 and 63, and writes `doc/crossings.md`.
+`make montecarlo` runs the model's Monte Carlo and writes `doc/montecarlo.png`. `make datasheet`
+writes the tables of `doc/datasheet.md` and this file's results table from the last
+`signoff run signoff/sikquad.toml` (in `build/signoff/sikquad`).
 `make plots` regenerates the datasheet's curves in `doc/` (it runs `make montecarlo` and `make layout-png` too).
 
 The project needs these tools on PATH: ngspice 45, Magic and netgen (for `signoff`'s DRC and LVS),
-Python 3 with NumPy and the klayout module, and `signoff`, the project's sign-off command. The
+Python 3 with NumPy, Matplotlib and the klayout module, and `signoff`, the project's sign-off command. The
 SKY130 kit is read from `$PDK_ROOT/sky130A`. The last line that `signoff run` prints is its verdict,
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
 pending list.
@@ -133,7 +184,8 @@ pending list.
 | layout/ | the klayout.db script that draws cccii and trim_mirror, and its picture generator |
 | crossings/ | the configuration of the crossings run (not a sign-off configuration) |
 | benches/ | ngspice decks, one a bench, and the bench fixture |
-| sikquad/ | measurements, production trim, command benches, table and plots |
+| sikquad/ | measurements, production trim, command benches, the model and its Monte Carlo, plots and the datasheet's tables |
+| plots/ | the configuration of the datasheet's curves (not a sign-off configuration) |
 | tests/ | unit tests of the measurements and the trim; `tests/faults/` holds planted faults |
 | signoff/ | the sign-off configurations (sikquad, cccii, trim_mirror), the locked limits and the pending list |
-| doc/ | datasheet, design review, design failures, crossings record, layout pictures |
+| doc/ | datasheet and its plots, design review, design failures, crossings record, layout pictures |
