@@ -69,9 +69,10 @@ layout-png: layout
 	$(LAYOUT_PYTHON) layout/png.py build/gds/trim_mirror.gds doc/trim_mirror_layout.png
 	$(LAYOUT_PYTHON) layout/png.py build/gds/cccii.gds doc/cccii_layout.png
 
-# Fixed-seed Monte Carlo of untrimmed f0 on the model (tt, 1000 draws, seed 1), its Rx spread from 30
-# conveyor-bench samples, against the ten transistor samples of the whole run (seeds 1 to 10). The lpf samples are judged by signoff sim
-# too, and a missed row there does not stop this rule: sikquad.montecarlo fails on a missing sample.
+# Fixed-seed Monte Carlo of untrimmed f0 on the model (tt, 1000 draws, seed 1), its Rx spread from
+# 30 conveyor-bench samples, against ten lpf-bench samples with the whole run's sample seeds (1 to
+# 10). signoff sim judges the lpf samples too, and a missed row there does not stop this rule:
+# sikquad.montecarlo fails on a missing sample.
 MC_DRAWS ?= 1000
 MC_SEED ?= 1
 MC_JOBS ?= 4

@@ -162,7 +162,9 @@ make test
 ```
 
 `make test` runs the unit tests (pytest), draws the core (`make layout`) and runs `signoff run` on
-every configuration in `signoff/`: trim_mirror, cccii and sikquad. `make` runs the production trim
+every configuration in `signoff/`: trim_mirror, cccii and sikquad. In a fresh clone with an empty
+HOME, `.ci/run` (which runs `make test`) took 15 minutes on 8 cores on 2026-12-24 and ended SIGNOFF
+PASS for all three. `make` runs the production trim
 at tt and prints f0, Q, the -3 dB frequency and THD. `make crossings` runs each block's bench at the
 crossings of the specification's ranges and at codes 0 and 63, and writes `doc/crossings.md`.
 `make montecarlo` runs the model's Monte Carlo and writes `doc/montecarlo.png`. `make datasheet`

@@ -132,7 +132,7 @@ plots`):
 ## Monte Carlo of the untrimmed f0
 
 `make montecarlo` draws 1000 parts at tt from the model (seed 1) and compares their untrimmed f0 at
-code 32 with the ten fixed-seed transistor samples of the lpf bench (seeds 1 to 10, the whole run's).
+code 32 with ten transistor samples of the lpf bench, drawn with the seeds (1 to 10) of the whole run's samples.
 Each draw varies the three conveyors' Rx, with a part common to the three (bias and reference) and
 a part of each conveyor's own, split from 30 samples of the conveyor bench, which measures Rx of two
 conveyors of one part. The banks take the kit's MIM matching: the SKY130 PDK documentation (Device
