@@ -26,7 +26,9 @@ current to Z.
 I_out / I_in = -k / (s^2 C1 C2 R^2 + s C2 R + 1), with w0 = 1/(R sqrt(C1 C2)) and k = Zs/(Zs + Rx)
 for a source impedance Zs. The whole filter is referenced to VCM: the Y ports, both capacitor banks'
 bottom plates and the output load return to it. The ADC must sample OUT against the VCM pin, not
-against VSS, because VCM carries the source and load return currents.
+against VSS, because VCM carries the source and load return currents. cc_b takes its I0 through an
+RC to VCM (`i0_filter`): its I0 lines sit one loop diode from VCM, and without the RC they carry
+VCM ripple into IOUT above about 30 MHz.
 
 ## Pins
 
