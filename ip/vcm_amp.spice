@@ -21,9 +21,9 @@ xm4 D2 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58
 * where the loop gain runs out; xm7 still carries 980 uA at DC, which covers 150 uA of sinking.
 * The stage runs at twice the current its swing needs: above the loop's crossover its gm alone
 * sets VCM's impedance, and the filter's stopband rests on that with VCM wiring in series.
-xm6a OUT D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=180 l=0.5 ad=52.2 as=52.2 pd=360.58 ps=360.58 $ 8 mS at 980 uA, finger 1
+xm6a OUT D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=180 l=0.5 ad=52.2 as=52.2 pd=360.58 ps=360.58 $ both fingers 8 mS at 980 uA
 xm6b OUT D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=180 l=0.5 ad=52.2 as=52.2 pd=360.58 ps=360.58 $ finger 2
-xm7a OUT GATE_N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=180 l=0.5 ad=52.2 as=52.2 pd=360.58 ps=360.58 $ 16 mS at 980 uA, finger 1
+xm7a OUT GATE_N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=180 l=0.5 ad=52.2 as=52.2 pd=360.58 ps=360.58 $ both fingers 16 mS at 980 uA
 xm7b OUT GATE_N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=180 l=0.5 ad=52.2 as=52.2 pd=360.58 ps=360.58 $ finger 2
 xcb D2 GATE_N sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8 pF, 9x xm7 gate
 
@@ -33,7 +33,8 @@ xcc CZ OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, crossover near 35 MHz
 
 * OUTPUT SNUBBER
 * The resistor is needed: a bare capacitor on OUT resonates with the loop's inductive output.
-* Here it damps the output peak near 300 MHz (160 Ohm without it) to about 100 Ohm.
+* On the first, single-finger output stage it damped the output peak near 300 MHz from 160 Ohm to
+* about 100 Ohm; that peak was not measured again after the stage was doubled.
 xrs OUT SNUBBER VSS sky130_fd_pr__res_high_po w=8 l=1 $ 94 Ohm, near the mid-band Z
 xcs SNUBBER VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, corner 0.4 GHz
 
