@@ -1,12 +1,9 @@
-conveyor: one cccii on the real bias, trim mirror and signal ground, code 32
+conveyor: one cccii on the real bias, trim mirror and signal ground, code 32, and its Rx at three supplies
 .include benches/fixture.spice
 
-* SUPPLY, BIAS, SIGNAL GROUND
+* SUPPLY; BIAS, TRIM MIRROR AND SIGNAL GROUND AT CODE 32
 vdd VDD 0 {vdd}
-xbias VDD 0 VBN VBP bias
-xtrim VDD 0 VBN VBP 0 0 0 0 0 VDD P1 N1 P2 N2 P3 N3 trim_mirror
-xref VDD 0 REF vref_div
-xvcm VDD 0 VBN REF VCM VCM vcm_amp
+xrig VDD VCM VBN VBP P1 N1 X2 LOAD2 VDD 0 0 0 0 0 conveyor_rig
 
 * CONVEYOR UNDER TEST: X from the Norton source, Z into the output load
 vy YS VCM dc 0 ac 0
@@ -19,13 +16,9 @@ vz Z ZL dc 0 ac 0
 xload ZL VCM 0 rload
 xadc ZL VCM adc_capacitor
 
-* THE OTHER TWO TRIM OUTPUTS INTO CONVEYORS; THE SECOND ONE'S X CAN BE DRIVEN
-xcc_2 VDD 0 VCM X2 VCM P2 N2 VBN VBP cccii
-vx2 VCM2 X2 0
-iin2 VCM VCM2 dc 0 ac 0
-xcc_3 VDD 0 VCM VCM3 VCM P3 N3 VBN VBP cccii
-xr2 VCM2 VCM 0 sky130_fd_pr__res_high_po w=1 l=5 $ about 1.8 kOhm, an Rx-like X load
-xr3 VCM3 VCM 0 sky130_fd_pr__res_high_po w=1 l=5 $ about 1.8 kOhm, an Rx-like X load
+* THE SECOND CONVEYOR'S X, DRIVEN THROUGH AN AMMETER
+vx2 LOAD2 X2 0
+iin2 VCM LOAD2 dc 0 ac 0
 
 .control
 op
@@ -51,5 +44,23 @@ alter vz ac = 0
 alter iin2 ac = 1
 ac dec 20 10k 200meg
 wrdata conveyor_x2.txt real(v(X2)-v(VCM)) imag(v(X2)-v(VCM)) real(i(vx2)) imag(i(vx2))
+* Rx at 100 kHz at the three supplies, code 32 (design review R11)
+alter iin2 ac = 0
+alter iin ac = 1
+alter vdd dc = 1.71
+op
+ac lin 1 100k 100k
+let rx_1v71 = real((v(X)-v(VCM))/i(vx))
+echo "rx_ohm_1v71 = $&rx_1v71"
+alter vdd dc = 1.80
+op
+ac lin 1 100k 100k
+let rx_1v80 = real((v(X)-v(VCM))/i(vx))
+echo "rx_ohm_1v80 = $&rx_1v80"
+alter vdd dc = 1.89
+op
+ac lin 1 100k 100k
+let rx_1v89 = real((v(X)-v(VCM))/i(vx))
+echo "rx_ohm_1v89 = $&rx_1v89"
 .endc
 .end

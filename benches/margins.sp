@@ -1,7 +1,7 @@
 margins: one cccii at rest and at both 50 uA peaks, V_DS - V_DSAT of every device, codes 32 and 63
 .include benches/fixture.spice
 
-* SUPPLY, BIAS, SIGNAL GROUND: code 32 (T5 high) until altered
+* SUPPLY; BIAS, TRIM MIRROR AND SIGNAL GROUND AT CODE 32 (T5 HIGH) UNTIL ALTERED
 vdd VDD 0 {vdd}
 vt5 T5 0 {vdd}
 vt4 T4 0 0
@@ -9,10 +9,7 @@ vt3 T3 0 0
 vt2 T2 0 0
 vt1 T1 0 0
 vt0 T0 0 0
-xbias VDD 0 VBN VBP bias
-xtrim VDD 0 VBN VBP T0 T1 T2 T3 T4 T5 P1 N1 P2 N2 P3 N3 trim_mirror
-xref VDD 0 REF vref_div
-xvcm VDD 0 VBN REF VCM VCM vcm_amp
+xrig VDD VCM VBN VBP P1 N1 X2 X2 T5 T4 T3 T2 T1 T0 conveyor_rig
 
 * CONVEYOR UNDER TEST: X from the Norton source, Z into the output load
 xdut VDD 0 VCM X Z P1 N1 VBN VBP cccii
@@ -20,12 +17,6 @@ iin VCM X dc 0
 xsource X VCM 0 source_impedance
 xload Z VCM 0 rload
 xadc Z VCM adc_capacitor
-
-* THE OTHER TWO TRIM OUTPUTS INTO CONVEYORS
-xcc_2 VDD 0 VCM VCM2 VCM P2 N2 VBN VBP cccii
-xcc_3 VDD 0 VCM VCM3 VCM P3 N3 VBN VBP cccii
-xr2 VCM2 VCM 0 sky130_fd_pr__res_high_po w=1 l=5 $ about 1.8 kOhm, an Rx-like X load
-xr3 VCM3 VCM 0 sky130_fd_pr__res_high_po w=1 l=5 $ about 1.8 kOhm, an Rx-like X load
 
 .control
 op

@@ -1,4 +1,4 @@
-startup: whole filter from a 10 us supply ramp, I0 of cc_in through two ammeters
+startup: whole filter from a 10 us supply ramp, I0 of cc_in through two ammeters, and the supply current
 .include ip/sikquad_core.spice
 .include benches/fixture.spice
 
@@ -25,6 +25,6 @@ xadc OUT VCM adc_capacitor
 .option method=gear reltol=1e-5
 .control
 tran 10n 40u
-wrdata startup.txt i(vsource) i(vsink)
+wrdata startup.txt i(vsource) i(vsink) i(vdd)
 .endc
 .end

@@ -6,7 +6,9 @@ xm9 BIAS_P BIAS_P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 p
 xm10 BIAS_N BIAS_P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 10 uA into xm11
 * xm11 sits at V_DS 0.58 V against 0.9 V on xm7, so the ratio comes out near 90 rather than 75.
 xm11 BIAS_N BIAS_N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.5 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ sets xm7 near 980 uA
-xrb BIAS_N GATE_N VSS sky130_fd_pr__res_high_po w=0.35 l=95 $ 100 kOhm, coupling corner 0.4 MHz
+* 20 kOhm and not more: the start-up ramp couples D2 onto the sink gate through xcb, and with 100 kOhm
+* the gate took 13.5 us to come back at ss_cold, drawing 2.66 mA meanwhile (1.67 mA and 2.4 us now).
+xrb BIAS_N GATE_N VSS sky130_fd_pr__res_high_po w=0.35 l=19 $ about 20 kOhm, coupling corner near 1 MHz
 
 * INPUT PAIR
 xm1 D1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gm/Id 20, 0.43 mS
@@ -17,7 +19,7 @@ xm3 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58
 xm4 D2 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of xm3
 
 * CLASS AB OUTPUT STAGE
-* xcb drives the sink gate with D2 above 0.4 MHz, so both devices add their gm (24 mS at tt)
+* xcb drives the sink gate with D2 above 1 MHz, so both devices add their gm (24 mS at tt)
 * where the loop gain runs out; xm7 still carries 980 uA at DC, which covers 150 uA of sinking.
 * The stage runs at twice the current its swing needs: above the loop's crossover its gm alone
 * sets VCM's impedance, and the filter's stopband rests on that with VCM wiring in series.

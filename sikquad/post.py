@@ -105,12 +105,18 @@ def noise_shares(path):
 
 def startup(folder, ramp_end=10e-6, started=1e-6):
     # I0 is at least 5 uA at any code and corner once the bias runs: below 1 uA it never started
-    table = spice.read_table(folder / "startup.txt", 4)
+    table = spice.read_table(folder / "startup.txt", 6)
     for column, name in ((1, "source"), (3, "sink")):
         settle = measure.settle_time(table[:, 0], table[:, column], ramp_end, tolerance=0.01,
                                      floor=started)
         print(f"i0_{name}_final_ua = {abs(table[-1, column]) * 1e6:.4f}")
         print(f"settle_us = {settle * 1e6:.4f}")
+    # the supply current, from the end of the ramp on (design review R16)
+    time, idd = table[:, 0], -table[:, 5]
+    after = time >= ramp_end
+    print(f"idd_final_ma = {idd[-1] * 1e3:.4f}")
+    print(f"idd_peak_ma = {np.max(idd[after]) * 1e3:.4f}")
+    print(f"idd_settle_us = {measure.settle_time(time, idd, ramp_end, tolerance=0.01) * 1e6:.4f}")
 
 
 ZVCM_FREQUENCY = 20e6  # Hz

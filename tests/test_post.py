@@ -190,10 +190,23 @@ def test_startup_both_lines(tmp_path, capsys):
     t = np.linspace(0, 40e-6, 4001)
     source = np.where(t < 10e-6, 0, 16e-6 * (1 - np.exp(-(t - 10e-6) / 0.5e-6)))
     sink = np.where(t < 10e-6, 0, -16e-6 * (1 - np.exp(-(t - 10e-6) / 1e-6)))
-    np.savetxt(tmp_path / "startup.txt", np.column_stack([t, source, t, sink]))
+    # supply current (negative into VDD): 1.3 mA plus 1.2 mA decaying with 2 us from the ramp's end
+    idd = np.where(t < 10e-6, 1e-4 * t / 10e-6, 1.3e-3 + 1.2e-3 * np.exp(-(t - 10e-6) / 2e-6))
+    np.savetxt(tmp_path / "startup.txt", np.column_stack([t, source, t, sink, t, -idd]))
     post.startup(tmp_path)
     got = figures(capsys)
     assert got["settle_us"] == pytest.approx([0.5 * math.log(100), math.log(100)], rel=0.01)
+    assert got["idd_peak_ma"] == pytest.approx([2.5], rel=1e-3)
+    assert got["idd_final_ma"] == pytest.approx([1.3], rel=1e-3)
+    # within 1% of 1.3 mA once 1.2 exp(-t/2us) < 0.013
+    assert got["idd_settle_us"] == pytest.approx([2 * math.log(1.2 / 0.013)], rel=0.01)
+
+
+def test_startup_missing_supply_column_fails(tmp_path):
+    t = np.linspace(0, 40e-6, 401)
+    np.savetxt(tmp_path / "startup.txt", np.column_stack([t, t * 0 + 16e-6, t, t * 0 - 16e-6]))
+    with pytest.raises(spice.SpiceError):
+        post.startup(tmp_path)
 
 
 def write_margins(path, vds, vdsat, rows=3):
