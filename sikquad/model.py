@@ -417,10 +417,15 @@ def _bench_text(setup, name):
 
 def _with_code(text, code):
     """The conveyor deck with its trim mirror set to code (bits on DC at the rails)."""
-    line = next(l for l in text.splitlines() if l.startswith("xtrim "))
+    line = next((l for l in text.splitlines() if l.startswith("xrig ")), None)
+    if line is None:
+        raise spice.SpiceError("the conveyor bench has no conveyor_rig instance to set the code on")
     fields = line.split()
-    bits = ["VDD" if level else "0" for level in reversed(filterbench.bit_levels(code))]
-    return text.replace(line, " ".join(fields[:5] + bits + fields[11:]))
+    if len(fields) != 16 or fields[-1] != "conveyor_rig":
+        raise spice.SpiceError(f"unexpected conveyor_rig line: {line}")
+    # ports T5 .. T0 follow VDD VCM VBN VBP P1 N1 X2 LOAD2
+    bits = ["VDD" if level else "0" for level in filterbench.bit_levels(code)]
+    return text.replace(line, " ".join(fields[:9] + bits + fields[15:]))
 
 
 FILTERED_DEVICES = ("xdut", "xopen", "xshort")

@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from sikquad import measure, model
+from sikquad import measure, model, spice
 from sikquad.design import F0_HIGH, F0_LOW, N0
 
 R = 1.75e3
@@ -224,10 +224,18 @@ def test_parameters_round_trip():
 
 
 def test_with_code_sets_the_bits():
-    text = "title\nxtrim VDD 0 VBN VBP 0 0 0 0 0 VDD P1 N1 P2 N2 P3 N3 trim_mirror\n"
-    assert "xtrim VDD 0 VBN VBP 0 0 0 0 VDD 0 P1" in model._with_code(text, 16)
-    assert "xtrim VDD 0 VBN VBP 0 0 0 0 VDD VDD P1" in model._with_code(text, 48)
-    assert "xtrim VDD 0 VBN VBP VDD 0 0 0 0 0 P1" in model._with_code(text, 1)
+    text = "title\nxrig VDD VCM VBN VBP P1 N1 X2 LOAD2 VDD 0 0 0 0 0 conveyor_rig\n"
+    rig = "xrig VDD VCM VBN VBP P1 N1 X2 LOAD2 "
+    assert rig + "0 VDD 0 0 0 0 conveyor_rig" in model._with_code(text, 16)
+    assert rig + "VDD VDD 0 0 0 0 conveyor_rig" in model._with_code(text, 48)
+    assert rig + "0 0 0 0 0 VDD conveyor_rig" in model._with_code(text, 1)
+
+
+def test_with_code_needs_the_rig():
+    with pytest.raises(spice.SpiceError):
+        model._with_code("title\nxtrim VDD 0 VBN VBP 0 0 0 0 0 VDD P1 N1 P2 N2 P3 N3 trim_mirror\n", 16)
+    with pytest.raises(spice.SpiceError):
+        model._with_code("title\nxrig VDD VCM VBN VBP P1 N1 X2 VDD 0 0 0 0 0 conveyor_rig\n", 16)
 
 
 def test_the_i0_filter_goes_into_the_lines_of_the_conveyor_under_test_only():
