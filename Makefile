@@ -42,8 +42,10 @@ plots: layout montecarlo layout-png
 review-f1: layout
 	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) lpf_vcm100 --corner $$corner; done
 
-# Crossings outside the locked corners, recorded in doc/crossings.md (signoff sim exits non-zero on a
-# missed row, which is recorded there, so its status is not checked here)
+# Crossings outside the locked corners, the THD sweep at the trimmed code and the two drawing checks
+# (untrimmed f0 of schematic against extraction, Rx of the "rc" extraction against "c"), recorded in
+# doc/crossings.md (signoff sim exits non-zero on a missed row, which is recorded there, so its status
+# is not checked here)
 CROSSINGS := crossings/sikquad_crossings.toml
 JOBS ?= 4
 CROSSING_CORNERS := ss_cold_rc_low,ff_hot_lv_rc_low,ff_hot_lv_rc_high,sf_cold_lv,fs_hot_lv
@@ -55,7 +57,16 @@ crossings: layout
 	-signoff sim $(CROSSINGS) trim --corner ss_cold,ff_hot --samples 0 --out build/crossings/trim -j $(JOBS)
 	-signoff sim $(CROSSINGS) thd_code0 thd_code63 --corner ss_cold,ff_hot,$(CROSSING_CORNERS) --samples 0 --out build/crossings/codes -j $(JOBS)
 	-signoff sim $(CROSSINGS) margins --corner $(CROSSING_CORNERS) --samples 0 --schematic --out build/crossings/margins -j $(JOBS)
-	$(PYTHON) -m sikquad.crossings $(CROSSINGS) doc/crossings.md build/crossings/benches build/crossings/trim build/crossings/codes build/crossings/margins --command "make crossings"
+	sweep=$$($(PYTHON) -m sikquad.thd_sweep config build/crossings/thd_sweep.toml) && \
+	  signoff sim build/crossings/thd_sweep.toml thd --corner $$sweep --samples 0 --out build/crossings/sweep -j $(JOBS) || true
+	-signoff sim $(CONFIG) lpf --corner tt --samples 0 --schematic --out build/crossings/drawing_schematic
+	-signoff sim $(CONFIG) lpf --corner tt --samples 0 --out build/crossings/drawing_extracted
+	-signoff sim $(CONFIG) conveyor --corner tt --samples 0 --out build/crossings/drawing_c
+	-signoff sim crossings/sikquad_rc.toml conveyor --corner tt --samples 0 --out build/crossings/drawing_rc
+	$(PYTHON) -m sikquad.crossings $(CROSSINGS) doc/crossings.md build/crossings/benches build/crossings/trim build/crossings/codes build/crossings/margins \
+	  --sweep build/crossings/sweep \
+	  --drawing build/crossings/drawing_schematic build/crossings/drawing_extracted build/crossings/drawing_c build/crossings/drawing_rc \
+	  --command "make crossings"
 
 # The drawn core: klayout.db script, GDS into build/gds (never committed)
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)

@@ -324,12 +324,55 @@ def document(corners, entries, failures, command, config, when):
     return "\n".join(out) + "\n"
 
 
+# DRAWING CHECKS
+
+DRAWING_TOLERANCE_PCT = 1.0
+
+
+def drawing_checks(schematic, extracted, c_run, rc_run, corner="tt"):
+    """Untrimmed f0 of the schematic against the extraction, and Rx of the "rc" extraction against
+    the "c" one, each as (first, second, percent difference of the second)."""
+    def one(root, bench, figure):
+        return read_figures(run_folders([root], bench, corner)[0], {figure: 1})[figure][0]
+
+    checks = {}
+    for name, (a, b, bench, figure) in {
+            "f0": (schematic, extracted, "lpf", "f0_mid_mhz"),
+            "rx": (c_run, rc_run, "conveyor", "rx_ohm")}.items():
+        first, second = one(a, bench, figure), one(b, bench, figure)
+        if first <= 0 or second <= 0:
+            raise CrossingsError(f"{bench} {figure} is not positive: {first}, {second}")
+        checks[name] = (first, second, 100.0 * (second / first - 1.0))
+    return checks
+
+
+def drawing_section(checks, tolerance=DRAWING_TOLERANCE_PCT):
+    f_s, f_x, f_diff = checks["f0"]
+    r_c, r_rc, r_diff = checks["rx"]
+
+    def verdict(diff):
+        return "within" if abs(diff) <= tolerance else "OUTSIDE"
+
+    return "\n".join([
+        "## Drawing against schematic", "",
+        f"Both at tt, code 32. The sign-off extracts capacitance only; the \"rc\" run is a check, not a "
+        f"sign-off. The limit for each is {tolerance:g}%.", "",
+        "| check | first | second | difference | verdict |", "|---|---|---|---|---|",
+        f"| untrimmed f0 (lpf f0_mid_mhz), schematic then extraction | {f_s:g} MHz | {f_x:g} MHz | "
+        f"{f_diff:+.2f}% | {verdict(f_diff)} |",
+        f"| cccii Rx (conveyor rx_ohm), \"c\" then \"rc\" extraction | {r_c:g} Ohm | {r_rc:g} Ohm | "
+        f"{r_diff:+.2f}% | {verdict(r_diff)} |", ""])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sikquad.crossings")
     parser.add_argument("config")
     parser.add_argument("out")
     parser.add_argument("runs", nargs="+", help="signoff sim --out folders")
     parser.add_argument("--command", default="python3 -m sikquad.crossings")
+    parser.add_argument("--sweep", help="signoff sim --out folder of the THD sweep")
+    parser.add_argument("--drawing", nargs=4, metavar=("SCHEMATIC", "EXTRACTED", "C", "RC"),
+                        help="signoff sim --out folders of lpf (schematic, extracted) and conveyor (c, rc)")
     args = parser.parse_args(argv)
     try:
         corners, rows = read_config(args.config)
@@ -338,7 +381,30 @@ def main(argv=None):
         return 1
     entries, failures = collect(corners, rows, args.runs)
     when = datetime.datetime.now(datetime.timezone.utc)
-    pathlib.Path(args.out).write_text(document(corners, entries, failures, args.command, args.config, when))
+    text = document(corners, entries, failures, args.command, args.config, when)
+    extra, extra_failures = [], []
+    if args.drawing:
+        try:
+            extra.append(drawing_section(drawing_checks(*args.drawing)))
+        except CrossingsError as error:
+            extra_failures.append(("tt", "drawing checks", str(error)))
+    if args.sweep:
+        from . import thd_sweep
+        limit = min((r.high for r in rows if r.figure == "thd.thd_pct" and not r.stretch and r.high is not None),
+                    default=None)
+        try:
+            if limit is None:
+                raise CrossingsError("no thd row with an upper limit in the configuration")
+            extra.append(thd_sweep.section(thd_sweep.read_results([args.sweep], thd_sweep.cases()), limit))
+        except CrossingsError as error:
+            extra_failures.append(("sweep", "thd", str(error)))
+    if extra:
+        text = text.rstrip("\n") + "\n\n" + "\n".join(extra)
+    if extra_failures:
+        text += ("\n## Not read: sweep and drawing checks\n\nThese are failures, not passes:\n\n" +
+                 "".join(f"- {corner}, {bench}: {reason}\n" for corner, bench, reason in extra_failures))
+    failures += extra_failures
+    pathlib.Path(args.out).write_text(text)
     for corner, bench, reason in failures:
         print(f"crossings: {corner} {bench}: {reason}", file=sys.stderr)
     missed = sum(e.missed for e in entries)
