@@ -3,8 +3,8 @@
 * A conveyor's I0 lines sit one loop diode from its Y port. Where Y is VCM, VCM ripple charges the
 * trim mirror's output capacitance through them, and the conveyor copies that current to Z. The RC
 * returns the line's capacitance to VCM above 8 MHz. The resistors take 19 mV of the I0 sources'
-* V_DS at ss_cold_rc_low, code 63 (213 mV left). The floorplan puts the two MIMs over the trim
-* mirror (150 x 150 um); that placement is not drawn.
+* V_DS at ss_cold_rc_low, code 63 (213 mV left). The floorplan puts the two MIMs, stacked, between
+* cc_b and vcm_amp, so the filtered lines to cc_b stay short; that placement is not drawn.
 xrf_p P PF VSS sky130_fd_pr__res_high_po w=1 l=2 $ about 1 kOhm, w = 1 for a low head share
 xcf_p P VCM sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ about 20 pF, corner near 8 MHz
 xrf_n N NF VSS sky130_fd_pr__res_high_po w=1 l=2 $ about 1 kOhm

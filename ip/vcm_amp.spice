@@ -41,6 +41,15 @@ xrs OUT SNUBBER VSS sky130_fd_pr__res_high_po w=8 l=1 $ 94 Ohm, near the mid-ban
 xcs SNUBBER VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, corner 0.4 GHz
 
 * WIRE LOAD ESTIMATES
+* Floorplan: 120 x 160 um, the output devices (four 180 um gates as 20 fingers each) along one
+* side, the input pair and bias beside them, the three MIMs (64, 45 and 30 um square) stacked on the
+* other side; metal1/2 at 0.15 fF/um.
+cw_tail TAIL VSS 5f $ wire load estimate: xm5 to the pair's sources, 30 um
+cw_d1 D1 VSS 6f $ wire load estimate: xm1 and xm3 to the xm4 gate, 40 um
+cw_bias_p BIAS_P VSS 5f $ wire load estimate: xm8, xm9 and the xm10 gate, 30 um
+cw_bias_n BIAS_N VSS 6f $ wire load estimate: xm10, xm11 and xrb, 40 um
+cw_cz CZ VSS 3f $ wire load estimate: xrz to xcc, 20 um
+cw_snubber SNUBBER VSS 3f $ wire load estimate: xrs to xcs, 20 um
 cw_out OUT VSS 39f $ wire load estimate: output bus along xm6 and xm7 to xcc and xrs, 260 um of metal3 at 0.15 fF/um
 cw_d2 D2 VSS 24f $ wire load estimate: xm2 and xm4 to the xm6 gates, xcb and xrz, 160 um at 0.15 fF/um
 cw_gate_n GATE_N VSS 21f $ wire load estimate: xcb and xrb to the xm7 gates, 140 um at 0.15 fF/um
