@@ -29,6 +29,7 @@ BENCHES = {
     "stability": ("extracted core", "before, code 32"),
     "model": ("model against the extracted core", "before, code 32"),
     "model_trim": ("model against the extracted core", "after"),
+    "trim_supply": ("extracted core", "after, code trimmed at 1.80 V"),
 }
 CORNER_ORDER = ("tt", "ss_cold", "ff_hot", "ss_cold_rc_low", "fs_hot_lv")
 # rows judged on the mismatch samples alone take their typical figure from the nominal corner row
