@@ -31,11 +31,11 @@ xr3 VCM3 VCM 0 sky130_fd_pr__res_high_po w=1 l=5 $ about 1.8 kOhm, an Rx-like X 
 op
 let vdd_value = v(VDD)
 set vdd_value = $&vdd_value
-save all @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm5.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm7.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm7.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm8.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm9.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm9.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm10.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm10.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm15.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm15.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm17.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm17.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm18.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm18.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm19.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm19.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm20.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm20.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm30.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm30.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm31.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm31.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save all @m.xdut.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm3a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm3a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm4a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm4a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm5a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm5a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm7a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm7a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm8a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm8a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm9a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm9a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm10a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm10a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm15a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm15a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm17a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm17a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm18a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm18a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm19a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm19a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm20a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm20a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm30a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm30a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm31a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm31a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 
 * X CURRENT -50, 0 AND +50 uA, CODE 32
 dc iin -50u 50u 50u
-wrdata margins_c32.txt v(X)-v(VCM) v(VDD)-v(P1) v(N1) @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm5.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm7.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm7.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm8.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm9.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm9.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm10.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm10.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm15.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm15.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm17.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm17.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm18.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm18.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm19.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm19.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm20.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm20.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm30.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm30.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm31.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm31.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+wrdata margins_c32.txt v(X)-v(VCM) v(VDD)-v(P1) v(N1) @m.xdut.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm3a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm3a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm4a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm4a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm5a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm5a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm7a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm7a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm8a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm8a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm9a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm9a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm10a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm10a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm15a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm15a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm17a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm17a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm18a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm18a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm19a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm19a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm20a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm20a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm30a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm30a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm31a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm31a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 
 * CODE 63
 alter vt4 dc = $vdd_value
@@ -44,6 +44,6 @@ alter vt2 dc = $vdd_value
 alter vt1 dc = $vdd_value
 alter vt0 dc = $vdd_value
 dc iin -50u 50u 50u
-wrdata margins_c63.txt v(X)-v(VCM) v(VDD)-v(P1) v(N1) @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm5.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm7.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm7.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm8.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm9.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm9.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm10.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm10.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm15.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm15.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm17.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm17.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm18.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm18.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm19.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm19.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm20.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm20.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm30.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm30.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm31.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm31.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+wrdata margins_c63.txt v(X)-v(VCM) v(VDD)-v(P1) v(N1) @m.xdut.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm3a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm3a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm4a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm4a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm5a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm5a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm7a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm7a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm8a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm8a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm9a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm9a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm10a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm10a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm15a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm15a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm17a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm17a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm18a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm18a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm19a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm19a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm20a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm20a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm30a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm30a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm31a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm31a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 .endc
 .end

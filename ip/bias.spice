@@ -18,7 +18,10 @@ xm4 gate_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 p
 
 * VBN OUTPUT
 xm5 vbn_raw gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=11.8 l=4 ad=3.42 as=3.42 pd=24.18 ps=24.18 $ narrowed for its higher VSD
-xm6 vbn_raw vbn_raw VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ VBN reference device
+xm6a vbn_raw vbn_raw VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ VBN reference device, four fingers: the copies' unit
+xm6b vbn_raw vbn_raw VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ finger of xm6
+xm6c vbn_raw vbn_raw VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ finger of xm6
+xm6d vbn_raw vbn_raw VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ finger of xm6
 * The reference's noise reaches the output through every I_B of the conveyors, so VBN and VBP
 * are low-passed near 600 kHz; start-up then settles in 2.5 us at ss_cold.
 xrfn vbn_raw VBN VSS sky130_fd_pr__res_high_po w=0.35 l=46 $ about 50 kOhm
@@ -28,7 +31,14 @@ xcfn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ about 5 pF
 * m7 and mc7 copy m1 and mc1 exactly, so m7 sees the VDS of m1
 xm7 drain_7 gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of m1
 xmc7 vbp_raw gate_c drain_7 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of mc1
-xm8 vbp_raw vbp_raw VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ VBP reference device
+xm8a vbp_raw vbp_raw VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ VBP reference device, eight fingers: the copies' unit
+xm8b vbp_raw vbp_raw VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm8
+xm8c vbp_raw vbp_raw VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm8
+xm8d vbp_raw vbp_raw VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm8
+xm8e vbp_raw vbp_raw VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm8
+xm8f vbp_raw vbp_raw VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm8
+xm8g vbp_raw vbp_raw VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm8
+xm8h vbp_raw vbp_raw VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm8
 xrfp vbp_raw VBP VSS sky130_fd_pr__res_high_po w=0.35 l=46 $ about 50 kOhm
 xcfp VBP VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ about 5 pF
 

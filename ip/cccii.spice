@@ -1,59 +1,201 @@
 .subckt cccii VDD VSS Y X Z I0P I0N VBN VBP
+* One instance a drawn finger: the extraction simulates each finger in its own model bin.
+* Mirror copies take their reference's finger: VBP copies w = 0.75, l = 2 (the bias's VBP
+* reference is eight of them) and VBN copies w = 0.5, l = 2 (its VBN reference is four).
+
 * TRANSLINEAR LOOP
 * Mixed translinear loop of 'High-performance Second-Generation Controlled Current Conveyor
 * CCCII and High Frequency Applications', section II. Bodies are tied to sources for headroom.
 * The copies are 1.5% narrower than the diodes: their drains sit 0.4 V higher, and DIBL at
 * l = 0.35 would otherwise raise the loop current and lower Rx by 10%.
-xm1 I0P I0P Y Y sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ n diode, gm/Id 21 at 16 uA
-xm2 top_in I0P X X sky130_fd_pr__nfet_01v8_lvt w=13.8 l=0.35 ad=4.002 as=4.002 pd=28.18 ps=28.18 $ copy of xm1
-xm3 I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=42 l=0.35 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ p diode, gm/Id 15 at 16 uA
-xm4 bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=41.4 l=0.35 ad=12.006 as=12.006 pd=83.38 ps=83.38 $ copy of xm3
+* Each diode is drawn as two mirrored halves in wells Y | X X | Y, each copy in the middle well.
+xm1a I0P I0P Y Y sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ n diode, gm/Id 21 at 16 uA; two fingers a Y well
+xm1b I0P I0P Y Y sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ finger of xm1
+xm1c I0P I0P Y Y sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ finger of xm1
+xm1d I0P I0P Y Y sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ finger of xm1
+xm2a top_in I0P X X sky130_fd_pr__nfet_01v8_lvt w=3.45 l=0.35 ad=1.0005 as=1.0005 pd=7.48 ps=7.48 $ copy of xm1
+xm2b top_in I0P X X sky130_fd_pr__nfet_01v8_lvt w=3.45 l=0.35 ad=1.0005 as=1.0005 pd=7.48 ps=7.48 $ finger of xm2
+xm2c top_in I0P X X sky130_fd_pr__nfet_01v8_lvt w=3.45 l=0.35 ad=1.0005 as=1.0005 pd=7.48 ps=7.48 $ finger of xm2
+xm2d top_in I0P X X sky130_fd_pr__nfet_01v8_lvt w=3.45 l=0.35 ad=1.0005 as=1.0005 pd=7.48 ps=7.48 $ finger of xm2
+xm3a I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ p diode, gm/Id 15 at 16 uA; four fingers a Y well
+xm3b I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
+xm3c I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
+xm3d I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
+xm3e I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
+xm3f I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
+xm3g I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
+xm3h I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
+xm4a bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.175 l=0.35 ad=1.5007 as=1.5007 pd=10.93 ps=10.93 $ copy of xm3
+xm4b bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.175 l=0.35 ad=1.5007 as=1.5007 pd=10.93 ps=10.93 $ finger of xm4
+xm4c bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.175 l=0.35 ad=1.5007 as=1.5007 pd=10.93 ps=10.93 $ finger of xm4
+xm4d bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.175 l=0.35 ad=1.5007 as=1.5007 pd=10.93 ps=10.93 $ finger of xm4
+xm4e bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.175 l=0.35 ad=1.5007 as=1.5007 pd=10.93 ps=10.93 $ finger of xm4
+xm4f bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.175 l=0.35 ad=1.5007 as=1.5007 pd=10.93 ps=10.93 $ finger of xm4
+xm4g bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.175 l=0.35 ad=1.5007 as=1.5007 pd=10.93 ps=10.93 $ finger of xm4
+xm4h bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.175 l=0.35 ad=1.5007 as=1.5007 pd=10.93 ps=10.93 $ finger of xm4
 
 * BOTTOM FVF MIRROR
 * No input cascode: the shunt drain is the FVF input, so its V_DS is the bias below and not
 * what a cascode leaves of V_GS. The loop device xm4 gives up the headroom.
-xm5 bottom_in bottom_gate VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shunt, gm/Id 5 for noise, 56 uA peak
-xm7 bottom_gate bottom_follow bottom_in VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ follower, weak inversion
-xm8 bottom_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9.6 l=2 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ I_B 8 uA at tt
-xm9 bottom_out bottom_gate VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xm5
+xm5a bottom_in bottom_gate VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shunt, gm/Id 5 for noise, 56 uA peak
+xm5b bottom_in bottom_gate VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ finger of xm5
+xm7a bottom_gate bottom_follow bottom_in VSS sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ follower, weak inversion; xm12's finger
+xm7b bottom_gate bottom_follow bottom_in VSS sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ finger of xm7
+xm7c bottom_gate bottom_follow bottom_in VSS sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ finger of xm7
+xm7d bottom_gate bottom_follow bottom_in VSS sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ finger of xm7
+xm7e bottom_gate bottom_follow bottom_in VSS sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ finger of xm7
+xm8a bottom_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ I_B 8 uA at tt: 13 VBP unit fingers
+xm8b bottom_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm8
+xm8c bottom_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm8
+xm8d bottom_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm8
+xm8e bottom_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm8
+xm8f bottom_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm8
+xm8g bottom_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm8
+xm8h bottom_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm8
+xm8i bottom_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm8
+xm8j bottom_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm8
+xm8k bottom_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm8
+xm8l bottom_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm8
+xm8m bottom_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm8
+xm9a bottom_out bottom_gate VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xm5
+xm9b bottom_out bottom_gate VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ finger of xm9
 * Its gate is the follower's and it is wide, so the copy's V_DS stays near the shunt's.
-xm10 Z bottom_follow bottom_out VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ output cascode, weak inversion
+xm10a Z bottom_follow bottom_out VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output cascode, weak inversion
+xm10b Z bottom_follow bottom_out VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger of xm10
+xm10c Z bottom_follow bottom_out VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger of xm10
+xm10d Z bottom_follow bottom_out VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger of xm10
+xm10e Z bottom_follow bottom_out VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger of xm10
+xm10f Z bottom_follow bottom_out VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger of xm10
+xm10g Z bottom_follow bottom_out VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger of xm10
+xm10h Z bottom_follow bottom_out VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger of xm10
+xm10i Z bottom_follow bottom_out VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger of xm10
+xm10j Z bottom_follow bottom_out VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger of xm10
+xm10k Z bottom_follow bottom_out VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger of xm10
+xm10l Z bottom_follow bottom_out VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger of xm10
+xm10m Z bottom_follow bottom_out VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger of xm10
+xm10n Z bottom_follow bottom_out VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger of xm10
+xm10o Z bottom_follow bottom_out VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger of xm10
+xm10p Z bottom_follow bottom_out VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger of xm10
+xm10q Z bottom_follow bottom_out VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger of xm10
+xm10r Z bottom_follow bottom_out VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger of xm10
+xm10s Z bottom_follow bottom_out VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger of xm10
+xm10t Z bottom_follow bottom_out VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger of xm10
 xc1 bottom_gate VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ loop compensation
 
 * BOTTOM BIAS
 * bottom_in = bottom_follow - V_GS(xm7) = I R: the replica cancels the follower's V_GS,
 * so the shunt V_DS is 0.53 V at tt, 0.41 V at ss_cold and 0.66 V at ff_hot.
-xm11 bottom_follow VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ bias 5 uA
-xm12 bottom_follow bottom_follow bottom_rep VSS sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ replica of xm7, its current density
-xr1 bottom_rep VSS VSS sky130_fd_pr__res_high_po w=0.35 l=110 $ sets V_DS of xm5
-xm13 VSS bottom_follow VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ decoupling
+xm11a bottom_follow VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ bias 5 uA: the VBP reference as drawn
+xm11b bottom_follow VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm11
+xm11c bottom_follow VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm11
+xm11d bottom_follow VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm11
+xm11e bottom_follow VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm11
+xm11f bottom_follow VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm11
+xm11g bottom_follow VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm11
+xm11h bottom_follow VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm11
+xm12a bottom_follow bottom_follow bottom_rep VSS sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ replica of xm7, its finger and current density
+xm12b bottom_follow bottom_follow bottom_rep VSS sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ finger of xm12
+xm12c bottom_follow bottom_follow bottom_rep VSS sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ finger of xm12
+* Drawn as four segments; each extra pair of heads is worth 1 um of body, so 4 x (l/4 - 0.75).
+xr1a bottom_rep r1_1 VSS sky130_fd_pr__res_high_po w=0.35 l=26.75 $ sets V_DS of xm5; as 110 um in one piece
+xr1b r1_1 r1_2 VSS sky130_fd_pr__res_high_po w=0.35 l=26.75 $ segment of xr1
+xr1c r1_2 r1_3 VSS sky130_fd_pr__res_high_po w=0.35 l=26.75 $ segment of xr1
+xr1d r1_3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=26.75 $ segment of xr1
+xm13a VSS bottom_follow VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ decoupling
+xm13b VSS bottom_follow VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger of xm13
 
 * TOP FVF MIRROR
 * The pfet shunt's V_SG is too small at ff and 85 C to hold both its own V_DS and the
 * follower's, so the follower drain sits a level shift below the shunt gate. A resistor
 * shift (not a source follower) is used because it does not grow at -40 C, where the shunt
 * already needs 1 V of V_SG at the peak.
-xm15 top_in top_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ shunt, gm/Id 8.5 for noise, 58 uA peak
-xm17 top_shift top_follow top_in VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ follower, weak inversion
-xm18 top_shift VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.88 l=2 ad=0.8352 as=0.8352 pd=6.34 ps=6.34 $ I_B 8 uA at tt
-xm19 top_out top_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copy of xm15
+xm15a top_in top_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shunt, gm/Id 8.5 for noise, 58 uA peak
+xm15b top_in top_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger of xm15
+xm15c top_in top_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger of xm15
+xm15d top_in top_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger of xm15
+xm17a top_shift top_follow top_in VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ follower, weak inversion; xm22's finger
+xm17b top_shift top_follow top_in VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ finger of xm17
+xm17c top_shift top_follow top_in VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ finger of xm17
+xm17d top_shift top_follow top_in VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ finger of xm17
+xm17e top_shift top_follow top_in VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ finger of xm17
+xm18a top_shift VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ I_B 8 uA at tt: 6 VBN unit fingers
+xm18b top_shift VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ finger of xm18
+xm18c top_shift VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ finger of xm18
+xm18d top_shift VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ finger of xm18
+xm18e top_shift VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ finger of xm18
+xm18f top_shift VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ finger of xm18
+xm19a top_out top_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xm15
+xm19b top_out top_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger of xm19
+xm19c top_out top_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger of xm19
+xm19d top_out top_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger of xm19
 * Wide, so its V_SG moves little with the output current and the copy's V_SD tracks the shunt's.
-xm20 Z top_follow top_out VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 ad=58 as=58 pd=400.58 ps=400.58 $ output cascode
+xm20a Z top_follow top_out VDD sky130_fd_pr__pfet_01v8_lvt w=6.25 l=0.35 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ output cascode
+xm20b Z top_follow top_out VDD sky130_fd_pr__pfet_01v8_lvt w=6.25 l=0.35 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ finger of xm20
+xm20c Z top_follow top_out VDD sky130_fd_pr__pfet_01v8_lvt w=6.25 l=0.35 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ finger of xm20
+xm20d Z top_follow top_out VDD sky130_fd_pr__pfet_01v8_lvt w=6.25 l=0.35 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ finger of xm20
+xm20e Z top_follow top_out VDD sky130_fd_pr__pfet_01v8_lvt w=6.25 l=0.35 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ finger of xm20
+xm20f Z top_follow top_out VDD sky130_fd_pr__pfet_01v8_lvt w=6.25 l=0.35 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ finger of xm20
+xm20g Z top_follow top_out VDD sky130_fd_pr__pfet_01v8_lvt w=6.25 l=0.35 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ finger of xm20
+xm20h Z top_follow top_out VDD sky130_fd_pr__pfet_01v8_lvt w=6.25 l=0.35 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ finger of xm20
+xm20i Z top_follow top_out VDD sky130_fd_pr__pfet_01v8_lvt w=6.25 l=0.35 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ finger of xm20
+xm20j Z top_follow top_out VDD sky130_fd_pr__pfet_01v8_lvt w=6.25 l=0.35 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ finger of xm20
+xm20k Z top_follow top_out VDD sky130_fd_pr__pfet_01v8_lvt w=6.25 l=0.35 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ finger of xm20
+xm20l Z top_follow top_out VDD sky130_fd_pr__pfet_01v8_lvt w=6.25 l=0.35 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ finger of xm20
+xm20m Z top_follow top_out VDD sky130_fd_pr__pfet_01v8_lvt w=6.25 l=0.35 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ finger of xm20
+xm20n Z top_follow top_out VDD sky130_fd_pr__pfet_01v8_lvt w=6.25 l=0.35 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ finger of xm20
+xm20o Z top_follow top_out VDD sky130_fd_pr__pfet_01v8_lvt w=6.25 l=0.35 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ finger of xm20
+xm20p Z top_follow top_out VDD sky130_fd_pr__pfet_01v8_lvt w=6.25 l=0.35 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ finger of xm20
+xm20q Z top_follow top_out VDD sky130_fd_pr__pfet_01v8_lvt w=6.25 l=0.35 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ finger of xm20
+xm20r Z top_follow top_out VDD sky130_fd_pr__pfet_01v8_lvt w=6.25 l=0.35 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ finger of xm20
+xm20s Z top_follow top_out VDD sky130_fd_pr__pfet_01v8_lvt w=6.25 l=0.35 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ finger of xm20
+xm20t Z top_follow top_out VDD sky130_fd_pr__pfet_01v8_lvt w=6.25 l=0.35 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ finger of xm20
+xm20u Z top_follow top_out VDD sky130_fd_pr__pfet_01v8_lvt w=6.25 l=0.35 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ finger of xm20
+xm20v Z top_follow top_out VDD sky130_fd_pr__pfet_01v8_lvt w=6.25 l=0.35 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ finger of xm20
+xm20w Z top_follow top_out VDD sky130_fd_pr__pfet_01v8_lvt w=6.25 l=0.35 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ finger of xm20
+xm20x Z top_follow top_out VDD sky130_fd_pr__pfet_01v8_lvt w=6.25 l=0.35 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ finger of xm20
+xm20y Z top_follow top_out VDD sky130_fd_pr__pfet_01v8_lvt w=6.25 l=0.35 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ finger of xm20
+xm20z Z top_follow top_out VDD sky130_fd_pr__pfet_01v8_lvt w=6.25 l=0.35 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ finger of xm20
+xm20aa Z top_follow top_out VDD sky130_fd_pr__pfet_01v8_lvt w=6.25 l=0.35 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ finger of xm20
+xm20ab Z top_follow top_out VDD sky130_fd_pr__pfet_01v8_lvt w=6.25 l=0.35 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ finger of xm20
+xm20ac Z top_follow top_out VDD sky130_fd_pr__pfet_01v8_lvt w=6.25 l=0.35 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ finger of xm20
+xm20ad Z top_follow top_out VDD sky130_fd_pr__pfet_01v8_lvt w=6.25 l=0.35 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ finger of xm20
+xm20ae Z top_follow top_out VDD sky130_fd_pr__pfet_01v8_lvt w=6.25 l=0.35 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ finger of xm20
+xm20af Z top_follow top_out VDD sky130_fd_pr__pfet_01v8_lvt w=6.25 l=0.35 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ finger of xm20
 xc2 top_shift VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ loop compensation on the high-impedance node
 
 * TOP LEVEL SHIFT
 * 4 uA through 94 kOhm: 0.39 V. The MIM bypasses it above 0.8 MHz so the loop sees no pole.
 * Its current enters the follower's drain, so it is kept small: its noise reaches Z.
-xm30 top_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ shift current 4 uA
-xr3 top_gate top_shift VSS sky130_fd_pr__res_high_po w=0.35 l=94 $ shift resistor
+xm30a top_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ shift current 4 uA: 7 VBP unit fingers
+xm30b top_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm30
+xm30c top_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm30
+xm30d top_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm30
+xm30e top_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm30
+xm30f top_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm30
+xm30g top_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm30
+xr3a top_gate r3_1 VSS sky130_fd_pr__res_high_po w=0.35 l=22.75 $ shift resistor; as 94 um in one piece
+xr3b r3_1 r3_2 VSS sky130_fd_pr__res_high_po w=0.35 l=22.75 $ segment of xr3
+xr3c r3_2 r3_3 VSS sky130_fd_pr__res_high_po w=0.35 l=22.75 $ segment of xr3
+xr3d r3_3 top_shift VSS sky130_fd_pr__res_high_po w=0.35 l=22.75 $ segment of xr3
 xc4 top_gate top_shift sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF bypass
-xm31 top_shift VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.44 l=2 ad=0.4176 as=0.4176 pd=3.46 ps=3.46 $ returns the shift current
+xm31a top_shift VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ returns the shift current: 3 VBN unit fingers
+xm31b top_shift VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ finger of xm31
+xm31c top_shift VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ finger of xm31
 
 * TOP BIAS
 * top_in = top_follow + V_SG(xm17) = VDD - I R, as on the bottom side: 0.52 V of shunt V_SD at tt.
-xm21 top_follow VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias 5 uA
-xm22 top_follow top_follow top_rep VDD sky130_fd_pr__pfet_01v8_lvt w=18.38 l=0.35 ad=5.3302 as=5.3302 pd=37.34 ps=37.34 $ replica of xm17, its current density
-xr2 VDD top_rep VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ sets V_SD of xm15
-xm23 VDD top_follow VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ decoupling
+xm21a top_follow VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bias 5 uA: the VBN reference as drawn
+xm21b top_follow VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ finger of xm21
+xm21c top_follow VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ finger of xm21
+xm21d top_follow VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ finger of xm21
+xm22a top_follow top_follow top_rep VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica of xm17, its finger and current density
+xm22b top_follow top_follow top_rep VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ finger of xm22
+xm22c top_follow top_follow top_rep VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ finger of xm22
+xr2a VDD r2_1 VSS sky130_fd_pr__res_high_po w=0.35 l=24.25 $ sets V_SD of xm15; as 100 um in one piece
+xr2b r2_1 r2_2 VSS sky130_fd_pr__res_high_po w=0.35 l=24.25 $ segment of xr2
+xr2c r2_2 r2_3 VSS sky130_fd_pr__res_high_po w=0.35 l=24.25 $ segment of xr2
+xr2d r2_3 top_rep VSS sky130_fd_pr__res_high_po w=0.35 l=24.25 $ segment of xr2
+xm23a VDD top_follow VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ decoupling
+xm23b VDD top_follow VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger of xm23
 
 .ends cccii

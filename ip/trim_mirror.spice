@@ -4,8 +4,24 @@
 * N REFERENCE
 * two VBP copies give 11.2 uA into 32 units, 0.35 uA a unit
 * reference units = (N0 + 32) x 10 uA / 16 uA, so they change with N0
-xfeed1 gate_cn VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.72 l=2 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ VBP reference copy, 12% over the bias to centre f0 on the drawn conveyor
-xfeed2 gate_cn VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.72 l=2 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ VBP reference copy, 12% over the bias to centre f0 on the drawn conveyor
+xfeed1a gate_cn VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ VBP reference copy in its unit finger, 9 of its 8: 12% over the bias to centre f0
+xfeed1b gate_cn VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xfeed1
+xfeed1c gate_cn VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xfeed1
+xfeed1d gate_cn VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xfeed1
+xfeed1e gate_cn VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xfeed1
+xfeed1f gate_cn VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xfeed1
+xfeed1g gate_cn VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xfeed1
+xfeed1h gate_cn VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xfeed1
+xfeed1i gate_cn VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xfeed1
+xfeed2a gate_cn VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ VBP reference copy in its unit finger, 9 of its 8: 12% over the bias to centre f0
+xfeed2b gate_cn VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xfeed2
+xfeed2c gate_cn VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xfeed2
+xfeed2d gate_cn VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xfeed2
+xfeed2e gate_cn VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xfeed2
+xfeed2f gate_cn VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xfeed2
+xfeed2g gate_cn VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xfeed2
+xfeed2h gate_cn VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xfeed2
+xfeed2i gate_cn VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xfeed2
 xcasr gate_cn gate_cn gate_n VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the density of xcasc
 xnref32 gate_n gate_n VSS trim_mirror_n32 $ reference diode, 32 units
 

@@ -41,6 +41,7 @@ SPINE = 0.60      # spine pitch
 GRID = 0.005
 RES_PITCH = 1.00  # segments of a resistor bank: psdm 0.38 apart
 RISER = 0.45      # met1 riser pitch beside a resistor bank
+RING_GAP = 0.8    # substrate ring to the nearest well edge (p tap to n-well 0.13)
 # tap edge to tap edge: nwells of two nets 1.27 apart; a deep n-well 4.5 from other n-well
 GAPS = {("p", "p"): 1.7, ("p", "iso"): 6.05, ("iso", "p"): 6.05, ("iso", "n"): 2.1, ("n", "iso"): 2.1,
         ("iso", "iso"): 9.0}
@@ -185,16 +186,22 @@ class Finger:
 
 
 class Bank:
-    """res_high_po devices, each as `n` series segments, stacked at RES_PITCH and joined by met1
-    at alternate ends (each extra pair of heads adds 590 Ohm in res_high_po_0p35, 0.5% of
-    xr1). Terminals other than the first rise beside the bank."""
+    """res_high_po devices, each drawn as the series segments of its netlist (an even count, in
+    chain order), stacked at RES_PITCH and joined by met1 at alternate ends. The netlist counts
+    the heads: each extra segment adds about 1 um of body in res_high_po_0p35. Terminals other
+    than the first rise beside the bank."""
 
-    def __init__(self, parts):
+    def __init__(self, chains):
         self.parts = []
-        for dev, n in parts:
-            assert n % 2 == 0, dev.name
-            self.parts.append((dev, n, snap(dev.l / n)))
-        self.rw = parts[0][0].w
+        for segs in chains:
+            assert len(segs) % 2 == 0, segs[0].name
+            assert len({(d.w, d.l) for d in segs}) == 1, segs[0].name
+            for a, b in zip(segs[:-1], segs[1:]):
+                assert a.nets[1] == b.nets[0], (a.name, b.name)
+            ends = Device(segs[0].name, "res_high_po", [segs[0].nets[0], segs[-1].nets[1]],
+                          {"w": segs[0].w, "l": segs[0].l * len(segs)}, segs[0].depth)
+            self.parts.append((ends, len(segs), segs[0].l))
+        self.rw = self.parts[0][0].w
         count = sum(n for _, n, _ in self.parts)
         self.w = (count - 1) * RES_PITCH + self.rw
         self.risers = 2 * len(self.parts) - 1
@@ -228,11 +235,13 @@ class Bank:
 
 
 class Row:
-    """Fingers (or resistors) in a row; face +1 puts the channel above the row."""
+    """Fingers (or resistors) in a row; face +1 puts the channel above the row. With `strap`, the
+    columns on the rail also rise to the rail's track, so that a source that carries signal
+    current reaches its net on metal and not through the tap rows' li."""
 
-    def __init__(self, kind, rail, fingers=(), resistors=(), x0=0.0):
+    def __init__(self, kind, rail, fingers=(), resistors=(), x0=0.0, strap=False):
         self.kind, self.rail, self.fingers, self.resistors = kind, rail, list(fingers), list(resistors)
-        self.x0 = x0
+        self.x0, self.strap = x0, strap
         self.plan()
 
     def plan(self):
@@ -265,7 +274,7 @@ class Row:
                 cols.append((x + widths[i + 1] / 2, f.right, f.w))
                 x += widths[i + 1]
             self.segments.append(((x0, x), cols, gates))
-            self.up += [(c[0], c[1]) for c in cols if c[1] != self.rail]
+            self.up += [(c[0], c[1]) for c in cols if c[1] != self.rail or self.strap]
             self.up += [(g[0], g[1]) for g in gates if g[1] != self.rail]
             x += GAP
         x += 2.0 - GAP if self.fingers and self.resistors else -GAP if self.fingers else 0.0
@@ -309,7 +318,10 @@ class Row:
                 half = ((n - 1) * 0.34 + CUT) / 2 + 0.085
                 d.box("li", x - 0.085, y(-w / 2 - half), x + 0.085, y(-w / 2 + half))
                 d.cuts("mcon", x - CUT / 2, y(-w / 2 - half), x + CUT / 2, y(-w / 2 + half), CUT, 0.19, 0.0)
-                if net == self.rail:
+                if net == self.rail and self.strap:
+                    d.box("met1", x - M1W / 2, y_tap, x + M1W / 2, track_y[net] - face * 0.16)
+                    d.via1(x, track_y[net])
+                elif net == self.rail:
                     d.box("met1", x - M1W / 2, y(max(0.0, -w / 2 + half + 0.06)), x + M1W / 2, y_tap)
                 else:
                     d.box("met1", x - M1W / 2, y(-w / 2 - half - 0.06), x + M1W / 2, track_y[net] - face * 0.16)
@@ -362,11 +374,11 @@ class Wells:
     or nfets in p-wells that share one deep n-well, with a bar of the n-well ring between them.
     Each well's rail rises from its lower tap row to a track of the channel."""
 
-    def __init__(self, kind, rows):
+    def __init__(self, kind, rows, strap=False):
         x = 0.0
         self.rows = []
         for rail, fingers in rows:
-            row = Row("p" if kind == "p" else "n", rail, fingers, x0=x)
+            row = Row("p" if kind == "p" else "n", rail, fingers, x0=x, strap=strap)
             self.rows.append(row)
             x = row.x1 + 2 * (D_TAP + RING) + WELL_GAP[kind]
         self.x1 = self.rows[-1].x1
@@ -382,10 +394,18 @@ class Wells:
             r.draw(d, yc, face, y_tap, track_y)
 
 
-def draw_cell(name, regions, ports, mims=()):
+def draw_cell(name, regions, ports, mims=(), ring=False):
+    """With `ring`, a substrate tap ring on VSS runs around every well, its lowest side the last
+    region's lowest tap row (a region of kind "n"); the spines stand outside it."""
     d = Drawing(name)
     x_left = -RING - D_TAP
     x_field = max(max(r.x1 for r in reg.rows if r) + (3.5 if reg.kind == "iso" else 0.0) for reg in regions) + D_TAP + RING + 1.5
+    if ring:
+        assert regions[-1].kind == "n" and regions[-1].rail == "VSS"
+        # well edges: an n-well 0.18 past its taps, an isolated p-well's ring 1.73; rails leave on met1 0.8
+        reach = [max(r.x1 for r in reg.rows if r) + D_TAP + RING + (1.73 if reg.kind == "iso" else 0.8) for reg in regions]
+        ring_x = (x_left - 1.73 - RING_GAP - TAPH, max(reach) + RING_GAP)
+        x_field = ring_x[1] + TAPH + 1.0
     tracks, rails = {}, []       # net -> [(y, x_first)], [(net, y, x_end)]
     y = 0.0
     for k, reg in enumerate(regions):
@@ -451,6 +471,16 @@ def draw_cell(name, regions, ports, mims=()):
                 d.tap_strip("n", a, b + (0.0 if i < 2 else TAPH), c, e - (0.0 if i < 2 else TAPH), metal=i < 2)
             rails.append((reg.ring_net, top + outer - 0.1 - TAPH / 2, xr))
         y = bottom
+    if ring:
+        top = 0.18 + RING_GAP
+        (xl, xr), low = ring_x, y + TAPH
+        d.tap_strip("p", xl, top, xr + TAPH, top + TAPH)
+        # the lowest side continues the last region's lowest tap row
+        x_end = max(r.x1 for r in regions[-1].rows if r) + D_TAP + RING
+        d.tap_strip("p", xl, y, x_left, low)
+        d.tap_strip("p", x_end, y, xr + TAPH, low)
+        for xc in (xl, xr):
+            d.tap_strip("p", xc, low - 0.01, xc + TAPH, top + 0.01, metal=False)
     y -= 1.5
 
     # MIMS: stacked right of the spines; each plate reaches its spine by met2 at a height where the
@@ -672,10 +702,22 @@ def trim_mirror(devices, ports):
     return draw_cell("trim_mirror", [Region("p", "VDD", p_list), Region("n", "VSS", n_list)], ports)
 
 
-def split(dev, nf, share=1):
-    """A device (or its share) as nf fingers; Row.plan turns them to share their columns."""
-    w = snap(dev.w / share / nf)
-    return [Finger(dev.nets[2], dev.nets[1], dev.nets[0], w, dev.l) for _ in range(nf)]
+def instance_base(name):
+    """xm8c -> xm8: the netlist gives one instance a finger, lettered after the device's name."""
+    head = name.rstrip("abcdefghijklmnopqrstuvwxyz")
+    return head if head != name and head[-1].isdigit() else name
+
+
+def by_device(devices):
+    """Devices by name, each the list of its finger (or segment) instances in netlist order."""
+    out = {}
+    for d in devices:
+        out.setdefault(instance_base(d.name), []).append(d)
+    return out
+
+
+def fingers(devs):
+    return [Finger(d.nets[2], d.nets[1], d.nets[0], d.w, d.l) for d in devs]
 
 
 def dummies(fingers, rail):
@@ -683,10 +725,11 @@ def dummies(fingers, rail):
     return [Finger(rail, rail, rail, f.w, f.l)] + fingers + [Finger(rail, rail, rail, f.w, f.l)]
 
 
-def centroid(a, b, nf, rail):
-    """Two devices in A B B A: each as nf fingers, in drain-sharing pairs where nf allows."""
-    fa, fb = split(a, nf), split(b, nf)
-    unit = 2 if nf % 4 == 0 else 1
+def centroid(a, b, rail):
+    """Two devices of equal finger count in A B B A, in drain-sharing pairs where the count allows."""
+    fa, fb = fingers(a), fingers(b)
+    assert len(fa) == len(fb) and {(f.w, f.l) for f in fa} == {(f.w, f.l) for f in fb}
+    unit = 2 if len(fa) % 4 == 0 else 1
     order = []
     while fa:
         order += fa[:unit] + fb[:2 * unit] + fa[unit:2 * unit]
@@ -694,8 +737,55 @@ def centroid(a, b, nf, rail):
     return dummies(order, rail)
 
 
+def loop_wells(kind, dev, diode, copy):
+    """A loop pair in wells Y | X X | Y: the diode's halves in the outer wells, the copy in the
+    middle one. Each half has an even finger count, so it starts and ends on its source: the
+    halves are mirror images about the row's centre and the dummies abut the sources. The
+    sources carry the signal, so they strap to their track on metal."""
+    d, c = fingers(dev[diode]), fingers(dev[copy])
+    assert len(d) % 4 == 0 and len(c) % 4 == 0, "even finger count in each half"
+    y, x = dev[diode][0].nets[3], dev[copy][0].nets[3]
+    half = len(d) // 2
+    return Wells(kind, [(y, dummies(d[:half], y)), (x, dummies(c, x)), (y, dummies(d[half:], y))], strap=True)
+
+
+def rows_of(kind, rail, names, dev, placed):
+    """One Row a list of names: a name places all fingers of that device, a pair (a, b) places
+    two devices in common centroid, resistors in a row go to one bank."""
+    out = []
+    for row in names:
+        fs, res = [], []
+        for item in row:
+            group = item if isinstance(item, tuple) else (item,)
+            placed.update(group)
+            if dev[group[0]][0].kind == "res":
+                res.append(dev[group[0]])
+            elif len(group) == 2:
+                fs += centroid(dev[group[0]], dev[group[1]], rail)
+            else:
+                fs += fingers(dev[group[0]])
+        out.append(Row(kind, rail, fs, resistors=[Bank(res)] if res else []))
+    return out + [None] * (len(out) % 2)
+
+
+# cccii's floorplan, top to bottom. A new device is placed by adding its name to a row list;
+# rows pair up across a shared channel, so a new list makes a new row.
+CCCII_VDD_ROWS = [["xm8", "xm23"],
+                  ["xm11", "xm30"],
+                  [("xm15", "xm19"), "xm17", "xm22"],
+                  ["xm20"]]
+CCCII_LOOP_P = ("xm3", "xm4")   # diode, copy
+CCCII_LOOP_N = ("xm1", "xm2")
+CCCII_VSS_ROWS = [["xm10", "xm13"],
+                  [("xm5", "xm9"), "xm7", "xm12"],
+                  ["xm18", "xm21", "xm31"],
+                  ["xr1", "xr2", "xr3"]]
+CCCII_MIMS = ["xc4", "xc2", "xc1"]
+
+
 def cccii(devices, ports):
-    dev = {d.name: d for d in devices}
+    dev = by_device(devices)
+    placed = set(CCCII_LOOP_P + CCCII_LOOP_N + tuple(CCCII_MIMS))
     # The loop pairs have bodies Y and X: each half-device gets its own well, in the order
     # Y X X Y along the row (the two X halves share one well), so that both devices of a pair
     # have their centroid at the row's centre. Side by side, because the wells of one row
@@ -703,27 +793,16 @@ def cccii(devices, ports):
     # in one deep n-well with bars of its ring between them (6.3 um between deep n-wells).
     # Loop fingers are 3.5 to 7 um wide: with 1.7 to 3.5 um fingers Rx fell 6.4% from 27 to 85 C at
     # fs, 1.71 V (4.4% now), which took f0_temp in the high range to +10%.
-    loop_p = Wells("p", [("Y", dummies(split(dev["xm3"], 3, 2), "Y")),
-                         ("X", dummies(split(dev["xm4"], 6), "X")),
-                         ("Y", dummies(split(dev["xm3"], 3, 2), "Y"))])
-    loop_n = Wells("iso", [("Y", dummies(split(dev["xm1"], 2, 2), "Y")),
-                           ("X", dummies(split(dev["xm2"], 4), "X")),
-                           ("Y", dummies(split(dev["xm1"], 2, 2), "Y"))])
-    vdd = [Row("p", "VDD", split(dev["xm8"], 2) + split(dev["xm11"], 2) + split(dev["xm30"], 1)
-               + split(dev["xm23"], 2)),
-           Row("p", "VDD", centroid(dev["xm15"], dev["xm19"], 4, "VDD") + split(dev["xm17"], 6)
-               + split(dev["xm22"], 4)),
-           Row("p", "VDD", split(dev["xm20"], 40)),
-           None]
-    vss = [Row("n", "VSS", split(dev["xm10"], 16) + split(dev["xm7"], 2) + split(dev["xm13"], 2)),
-           Row("n", "VSS", centroid(dev["xm5"], dev["xm9"], 2, "VSS") + split(dev["xm12"], 2)
-               + split(dev["xm18"], 1) + split(dev["xm21"], 1) + split(dev["xm31"], 1)),
-           Row("n", "VSS", resistors=[Bank([(dev["xr1"], 4), (dev["xr2"], 4), (dev["xr3"], 4)])]),
-           None]
+    loop_p = loop_wells("p", dev, *CCCII_LOOP_P)
+    loop_n = loop_wells("iso", dev, *CCCII_LOOP_N)
+    vdd = rows_of("p", "VDD", CCCII_VDD_ROWS, dev, placed)
+    vss = rows_of("n", "VSS", CCCII_VSS_ROWS, dev, placed)
+    missing = set(dev) - placed
+    assert not missing, f"not in a row list of cccii: {sorted(missing)}"
     regions = [Region("p", "VDD", vdd), Region("p", None, [loop_p, None]),
                Region("iso", None, [loop_n, None], ring_net="VDD"), Region("n", "VSS", vss)]
-    mims = [dev["xc4"], dev["xc2"], dev["xc1"]]
-    return draw_cell("cccii", regions, ports, mims)
+    mims = [dev[m][0] for m in CCCII_MIMS]
+    return draw_cell("cccii", regions, ports, mims, ring=True)
 
 
 def main(cells):
