@@ -41,6 +41,7 @@ SPINE = 0.60      # spine pitch
 GRID = 0.005
 RES_PITCH = 1.00  # segments of a resistor bank: psdm 0.38 apart
 RISER = 0.45      # met1 riser pitch beside a resistor bank
+WIDE = 4          # tracks and spine columns of a net that carries signal current
 RING_GAP = 0.8    # substrate ring to the nearest well edge (p tap to n-well 0.13)
 # tap edge to tap edge: nwells of two nets 1.27 apart; a deep n-well 4.5 from other n-well
 GAPS = {("p", "p"): 1.7, ("p", "iso"): 6.05, ("iso", "p"): 6.05, ("iso", "n"): 2.1, ("n", "iso"): 2.1,
@@ -394,9 +395,10 @@ class Wells:
             r.draw(d, yc, face, y_tap, track_y)
 
 
-def draw_cell(name, regions, ports, mims=(), ring=False):
+def draw_cell(name, regions, ports, mims=(), ring=False, wide=()):
     """With `ring`, a substrate tap ring on VSS runs around every well, its lowest side the last
-    region's lowest tap row (a region of kind "n"); the spines stand outside it."""
+    region's lowest tap row (a region of kind "n"); the spines stand outside it. Nets in `wide`
+    carry signal current: each takes WIDE tracks as one met2 band and WIDE spine columns."""
     d = Drawing(name)
     x_left = -RING - D_TAP
     x_field = max(max(r.x1 for r in reg.rows if r) + (3.5 if reg.kind == "iso" else 0.0) for reg in regions) + D_TAP + RING + 1.5
@@ -418,7 +420,8 @@ def draw_cell(name, regions, ports, mims=(), ring=False):
         top = y
         tap_ys = [y - TAPH / 2]
         for upper, lower in pairs:
-            layers = channel(upper, lower)
+            layers = [slot for nets in channel(upper, lower)
+                      for slot in ([nets] * WIDE if any(n in wide for n in nets) else [nets])]
             yc_up = tap_ys[-1] - TAPH / 2 - D_TAP - upper.height
             ch_top = yc_up - STRIP - MARGIN
             track_y = {}
@@ -486,14 +489,22 @@ def draw_cell(name, regions, ports, mims=(), ring=False):
     # MIMS: stacked right of the spines; each plate reaches its spine by met2 at a height where the
     # spine field has no met2
     busy = [ty for pts in tracks.values() for ty, _ in pts] + [ty for _, ty, _ in rails]
-    links, y_mim = [], 0.0
+    links, y_mim, mim_y = [], 0.0, {}
     for cap in mims:
         w, l = cap.w, cap.l
-        for net in cap.nets[:2]:
-            free = [snap(y_mim - 0.3 - 0.05 * i) for i in range(int((l - 0.6) / 0.05) + 1)]
-            # a met3 island 1.2 from the bottom plate's tongue
-            ly = next(v for v in free if all(abs(v - b) > 0.45 for b in busy) and all(abs(v - u) > 1.85 for _, u, _ in links))
-            links.append((net, ly, cap))
+        while True:
+            found = []
+            for net in cap.nets[:2]:
+                free = [snap(y_mim - 0.3 - 0.05 * i) for i in range(int((l - 0.6) / 0.05) + 1)]
+                # a met3 island 1.2 from the bottom plate's tongue
+                ly = next((v for v in free if all(abs(v - b) > 0.45 for b in busy)
+                           and all(abs(v - u) > 1.85 for _, u, _ in links + found)), None)
+                found.append((net, ly, cap))
+            if all(ly is not None for _, ly, _ in found):
+                break
+            y_mim -= 0.5    # no free height beside this MIM: move it down
+        links += found
+        mim_y[id(cap)] = y_mim
         y_mim -= l + 3.0
 
     # SPINES: one met1 column per net, the rails' first
@@ -510,27 +521,39 @@ def draw_cell(name, regions, ports, mims=(), ring=False):
         first = len(columns)
         for n in group:
             lo, hi = min(wanted[n]) - 0.5, max(wanted[n]) + 1.5
+            if n in wide:
+                spine_x[n] = x_field + len(columns) * SPINE
+                columns += [[(lo, hi)] for _ in range(WIDE)]
+                continue
             free = [i for i in range(first, len(columns)) if all(hi < a - 0.6 or lo > b + 0.6 for a, b in columns[i])]
             if not free:
                 columns.append([])
                 free = [len(columns) - 1]
             columns[free[0]].append((lo, hi))
             spine_x[n] = x_field + free[0] * SPINE
+    def spine_cols(n):
+        return [spine_x[n] + i * SPINE for i in range(WIDE if n in wide else 1)]
     for n, ys in wanted.items():
         x = spine_x[n]
-        d.box("met1", x - M1W / 2, min(ys) - 0.2, x + M1W / 2, max(ys) + (1.2 if n in ports else 0.2))
+        d.box("met1", x - M1W / 2, min(ys) - 0.2, spine_cols(n)[-1] + M1W / 2, max(ys) + (1.2 if n in ports else 0.2))
     for n, pts in tracks.items():
         for ty, x0 in pts:
-            d.box("met2", x0, ty - 0.13, spine_x[n] + 0.16, ty + 0.13)
-            d.via1(spine_x[n], ty)
+            d.box("met2", x0, ty - 0.13, spine_cols(n)[-1] + 0.16, ty + 0.13)
+            for x in spine_cols(n):
+                d.via1(x, ty)
+        if n in wide:
+            # neighbouring slots of one band join
+            for (ta, xa), (tb, xb) in zip(sorted(pts), sorted(pts)[1:]):
+                if tb - ta < TRACK + 0.01:
+                    d.box("met2", max(xa, xb), ta, spine_cols(n)[-1] + 0.16, tb)
     for n, ty, x_right in rails:
         d.box("met1", x_right, ty - 0.25, x_right + 0.8, ty + 0.25)
         d.via1(x_right + 0.6, ty)
         d.box("met2", x_right + 0.44, ty - 0.13, spine_x[n] + 0.16, ty + 0.13)
         d.via1(spine_x[n], ty)
     x_mim = x_field + len(columns) * SPINE + 4.0
-    y_mim = 0.0
     for cap in mims:
+        y_mim = mim_y[id(cap)]
         d.mim(x_mim, y_mim - cap.l, cap.w, cap.l)
         for net, ly, c in links:
             if c is not cap:
@@ -548,7 +571,6 @@ def draw_cell(name, regions, ports, mims=(), ring=False):
             d.box("met2", xv - 0.2, ly - 0.15, xv + 0.2, ly + 0.15)
             d.box("met2", spine_x[net] - 0.16, ly - 0.13, xv, ly + 0.13)
             d.via1(spine_x[net], ly)
-        y_mim -= cap.l + 3.0
     # PORTS
     x_free = x_field + len(columns) * SPINE
     for p in ports:
@@ -802,7 +824,7 @@ def cccii(devices, ports):
     regions = [Region("p", "VDD", vdd), Region("p", None, [loop_p, None]),
                Region("iso", None, [loop_n, None], ring_net="VDD"), Region("n", "VSS", vss)]
     mims = [dev[m][0] for m in CCCII_MIMS]
-    return draw_cell("cccii", regions, ports, mims, ring=True)
+    return draw_cell("cccii", regions, ports, mims, ring=True, wide=("X", "Y"))
 
 
 def main(cells):
