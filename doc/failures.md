@@ -289,3 +289,28 @@ higher against the low range than before. Both banks' fixed side went up 0.27% a
 down 0.1%, which lowers f0_hi by about 0.4% against f0_lo. The trim bench at that crossing then read
 f0_trim_hi 2.70% and f0_temp up to +7.41%, at sf, 1.71 V, -40 C f0_temp -7.75% (high range), the
 cold end's margin that this ratio trades against.
+
+## cccii layout: drawn fingers in other model bins than the schematic
+The drawing split devices that the schematic gave as one instance: xm8 and xm11, copies of the
+bias's 6 um VBP diode, were drawn as 2 x 4.8 and 2 x 3 um fingers, each in another bin of the
+pfet's model than the diode, and the loop pairs and the segmented resistors differed too. Untrimmed
+f0 at tt read 2.066 MHz on the schematic and 1.940 MHz on the extraction (-6.1%,
+`signoff sim signoff/sikquad.toml lpf --corner tt --samples 0` with and without `--schematic`).
+Fix: the schematics give one instance a drawn finger, and every copy takes its reference's finger:
+VBP copies 0.75 um (the bias's VBP diode is eight of them), VBN copies 0.5 um (its VBN diode is
+four), both at l = 2; the trim mirror's feed and vcm_amp's VBN copies follow. xm8 (13 fingers, 1.6%
+over 9.6 um), xm30 (7, 5% over 5 um), xm18 and xm31 (6 and 3, 4% over 2.88 and 1.44 um) moved to
+whole fingers. Resistors are their segments in series, each l/4 - 0.75 um, since each extra segment
+adds about 1 um of body in heads. The same run then read 2.082 and 2.073 MHz (-0.4%). vcm_amp's
+copies, at 16 and 4 um in one finger, had drawn 0.13 mA more once the VBN diode was in 0.5 um
+fingers; as 32 and 8 fingers idd is 1.295 mA.
+
+## cccii layout: loop sources through li
+The loop sources reached X and Y through the wells' li ring columns: extracted with parasitics "rc"
+(scratch copy build/rc/sikquad_rc.toml, `signoff sim build/rc/sikquad_rc.toml conveyor --corner tt
+--samples 0`), Rx read 1927 Ohm against 1812 Ohm with "c" (+6.4%). Each source column now rises
+on met1 to its net's track, X and Y run on four-track met2 bands and four-column spines: Rx 1769
+against 1692 Ohm (+4.6%). The rest is in Magic's device terminals: each finger's source joins its
+contact column through 400 to 600 Ohm (nfet, 3.5 um) and 1.2 to 1.5 kOhm (pfet, 5.2 um) of
+diffusion in the "rc" netlist, about 65 Ohm in all on X and Y, which no wiring removes. Narrower
+loop fingers would cut it by the square of the width, but move Rx's temperature drift.
