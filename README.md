@@ -143,9 +143,15 @@ banks, so there is no logic bench, reset test or OpenROAD flow, and no logic fau
 ## The drawn core
 
 `make layout` runs `layout/draw.py` (klayout.db, with `$PYTHON_EXE`), which draws cccii and
-trim_mirror from their netlists' sizes into `build/gds/`. In cccii the loop pairs are split into
-halves in wells ordered Y | X X | Y (each loop nfet in an isolated p-well in one deep n-well, each
-loop pfet in its own n-well), and the FVF shunt pairs are interleaved A B B A with dummies. In
+trim_mirror from their netlists' sizes into `build/gds/`. The netlists give one instance a drawn
+finger, so the schematic and the extraction simulate the same model bins, and every mirror copy has
+its reference's finger (VBP copies 0.75 um, VBN copies 0.5 um, both l = 2, as the bias's diodes);
+segmented resistors are written as their segments. In cccii the loop pairs are split into halves in
+wells ordered Y | X X | Y (each loop nfet in an isolated p-well in one deep n-well, each loop pfet in
+its own n-well), each half an even finger count mirrored about the pair's centre with its dummies
+abutted, the sources strapped on metal to X and Y; the FVF shunt pairs are interleaved A B B A with
+dummies, and a VSS substrate ring runs around every well. `cccii()` places devices from the row
+lists at its head: a device added to the netlist is placed by adding its name to a list. In
 trim_mirror the unit array is common centroid across the three outputs, n and p sides apart, with
 dummies around it. `signoff/cccii.toml` and `signoff/trim_mirror.toml` hold each cell to zero DRC
 errors (KLayout and Magic), an LVS match, its extraction and one row of its own (the conveyor's
