@@ -310,7 +310,8 @@ The loop sources reached X and Y through the wells' li ring columns: extracted w
 (scratch copy build/rc/sikquad_rc.toml, `signoff sim build/rc/sikquad_rc.toml conveyor --corner tt
 --samples 0`), Rx read 1927 Ohm against 1812 Ohm with "c" (+6.4%). Each source column now rises
 on met1 to its net's track, X and Y run on four-track met2 bands and four-column spines: Rx 1769
-against 1692 Ohm (+4.6%). The rest is in Magic's device terminals: each finger's source joins its
-contact column through 400 to 600 Ohm (nfet, 3.5 um) and 1.2 to 1.5 kOhm (pfet, 5.2 um) of
-diffusion in the "rc" netlist, about 65 Ohm in all on X and Y, which no wiring removes. Narrower
-loop fingers would cut it by the square of the width, but move Rx's temperature drift.
+against 1692 Ohm (+4.6%). The port links now hold under 11 Ohm; the rest sits between the fingers'
+sources and their contact columns in the "rc" netlist (hundreds of Ohm a finger in Magic's reduced
+network), about 38 Ohm from X and 27 Ohm from Y to their sources. Half-width loop fingers, twice as
+many, took these only to 25 and 20 Ohm (extraction of a scratch copy), so finger width is no cure.
+Open: Rx with "rc" within 1% of "c".
