@@ -195,7 +195,7 @@ class Bank:
     def __init__(self, chains):
         self.parts = []
         for segs in chains:
-            assert len(segs) % 2 == 0, segs[0].name
+            assert len(segs) % 2 == 0, f"{segs[0].name}: write a resistor as an even count of segments"
             assert len({(d.w, d.l) for d in segs}) == 1, segs[0].name
             for a, b in zip(segs[:-1], segs[1:]):
                 assert a.nets[1] == b.nets[0], (a.name, b.name)
