@@ -20,23 +20,23 @@ xload OUT VCM VSS rload
 
 * WIRE LOAD ESTIMATES
 * Floorplan, one row from left to right: bias and vref_div (60 x 100 um, not drawn), the drawn
-* trim mirror (271 x 189 um), the drawn conveyors cc_in, cc_a, cc_b (86 x 95 um each, 10 um apart,
+* trim mirror (271 x 183 um), the drawn conveyors cc_in, cc_a, cc_b (100 x 101 um each, 10 um apart,
 * cc_a beside cc_b), cc_b's I0 line filter (its two 100 x 100 um MIMs stacked, 100 x 200 um) and
 * vcm_amp (120 x 160 um); the banks (250 x 500 um of MIM, bank 1 nearer) below the conveyors. The
 * trim mirror's outputs leave from the middle of its array. Signal lines are metal2/3 at
 * 0.15 fF/um (area and fringe to substrate, one neighbour); VCM is a 5 um metal3 strap at 0.2 fF/um.
 cw_in IN VSS 30f $ wire load estimate: IN pin to cc_in X, 200 um
-cw_a A VSS 60f $ wire load estimate: cc_in Z, cc_a X 100 um on, bank 1 top plates 300 um below and across, 400 um
-cw_b B VSS 90f $ wire load estimate: cc_a Y and Z, cc_b X, bank 2 top plates past bank 1, 600 um
+cw_a A VSS 62f $ wire load estimate: cc_in Z, cc_a X 110 um on, bank 1 top plates 300 um below and across, 410 um
+cw_b B VSS 92f $ wire load estimate: cc_a Y and Z, cc_b X, bank 2 top plates past bank 1, 610 um
 cw_iout IOUT VSS 23f $ wire load estimate: cc_b Z to the IOUT pin, 150 um
 cw_out OUT VSS 23f $ wire load estimate: OUT pin to the load, 150 um
 cw_vcm VCM VSS 200f $ wire load estimate: buffer to the line filter, cc_b and cc_in Y, both banks, the load and the pin, 1000 um of 5 um strap
-cw_vbn VBN VSS 130f $ wire load estimate: bias along the row to the trim mirror, the conveyors and vcm_amp, 860 um
-cw_vbp VBP VSS 95f $ wire load estimate: bias along the row to the trim mirror and the conveyors, 630 um
+cw_vbn VBN VSS 134f $ wire load estimate: bias along the row to the trim mirror, the conveyors and vcm_amp, 890 um
+cw_vbp VBP VSS 99f $ wire load estimate: bias along the row to the trim mirror and the conveyors, 660 um
 cw_p1 P1 VSS 28f $ wire load estimate: middle of the trim mirror to cc_in, 190 um
 cw_n1 N1 VSS 28f $ wire load estimate: middle of the trim mirror to cc_in, 190 um
-cw_p2 P2 VSS 44f $ wire load estimate: middle of the trim mirror to cc_a, 290 um
-cw_n2 N2 VSS 44f $ wire load estimate: middle of the trim mirror to cc_a, 290 um
-cw_p3 P3 VSS 74f $ wire load estimate: middle of the trim mirror past cc_b to the line filter, 490 um
-cw_n3 N3 VSS 74f $ wire load estimate: middle of the trim mirror past cc_b to the line filter, 490 um
+cw_p2 P2 VSS 45f $ wire load estimate: middle of the trim mirror to cc_a, 300 um
+cw_n2 N2 VSS 45f $ wire load estimate: middle of the trim mirror to cc_a, 300 um
+cw_p3 P3 VSS 77f $ wire load estimate: middle of the trim mirror past cc_b to the line filter, 510 um
+cw_n3 N3 VSS 77f $ wire load estimate: middle of the trim mirror past cc_b to the line filter, 510 um
 .ends sikquad_core
