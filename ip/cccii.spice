@@ -6,17 +6,18 @@
 * TRANSLINEAR LOOP
 * Mixed translinear loop of 'High-performance Second-Generation Controlled Current Conveyor
 * CCCII and High Frequency Applications', section II. Bodies are tied to sources for headroom.
-* The copies are 1.5% narrower than the diodes: their drains sit 0.4 V higher, and DIBL at
-* l = 0.35 would otherwise raise the loop current and lower Rx by 10%.
+* The copies are drawn at their diodes' width: their drains follow Y (TOP BIAS, BOTTOM BIAS),
+* so their V_DS no longer moves with the supply; they sit 0.25 V (n) and 0.06 V (p) below
+* the diodes' V_GS, which is what the shunts' headroom at 1.71 V leaves.
 * Each diode is drawn as two mirrored halves in wells Y | X X | Y, each copy in the middle well.
 xm1a I0P I0P Y Y sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ n diode, gm/Id 21 at 16 uA; two fingers a Y well
 xm1b I0P I0P Y Y sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ finger of xm1
 xm1c I0P I0P Y Y sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ finger of xm1
 xm1d I0P I0P Y Y sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ finger of xm1
-xm2a top_in I0P X X sky130_fd_pr__nfet_01v8_lvt w=3.45 l=0.35 ad=1.0005 as=1.0005 pd=7.48 ps=7.48 $ copy of xm1
-xm2b top_in I0P X X sky130_fd_pr__nfet_01v8_lvt w=3.45 l=0.35 ad=1.0005 as=1.0005 pd=7.48 ps=7.48 $ finger of xm2
-xm2c top_in I0P X X sky130_fd_pr__nfet_01v8_lvt w=3.45 l=0.35 ad=1.0005 as=1.0005 pd=7.48 ps=7.48 $ finger of xm2
-xm2d top_in I0P X X sky130_fd_pr__nfet_01v8_lvt w=3.45 l=0.35 ad=1.0005 as=1.0005 pd=7.48 ps=7.48 $ finger of xm2
+xm2a top_in I0P X X sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ copy of xm1
+xm2b top_in I0P X X sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ finger of xm2
+xm2c top_in I0P X X sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ finger of xm2
+xm2d top_in I0P X X sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ finger of xm2
 xm3a I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ p diode, gm/Id 15 at 16 uA; four fingers a Y well
 xm3b I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
 xm3c I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
@@ -25,14 +26,14 @@ xm3e I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 p
 xm3f I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
 xm3g I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
 xm3h I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
-xm4a bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.175 l=0.35 ad=1.5007 as=1.5007 pd=10.93 ps=10.93 $ copy of xm3
-xm4b bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.175 l=0.35 ad=1.5007 as=1.5007 pd=10.93 ps=10.93 $ finger of xm4
-xm4c bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.175 l=0.35 ad=1.5007 as=1.5007 pd=10.93 ps=10.93 $ finger of xm4
-xm4d bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.175 l=0.35 ad=1.5007 as=1.5007 pd=10.93 ps=10.93 $ finger of xm4
-xm4e bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.175 l=0.35 ad=1.5007 as=1.5007 pd=10.93 ps=10.93 $ finger of xm4
-xm4f bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.175 l=0.35 ad=1.5007 as=1.5007 pd=10.93 ps=10.93 $ finger of xm4
-xm4g bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.175 l=0.35 ad=1.5007 as=1.5007 pd=10.93 ps=10.93 $ finger of xm4
-xm4h bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.175 l=0.35 ad=1.5007 as=1.5007 pd=10.93 ps=10.93 $ finger of xm4
+xm4a bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ copy of xm3
+xm4b bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm4
+xm4c bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm4
+xm4d bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm4
+xm4e bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm4
+xm4f bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm4
+xm4g bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm4
+xm4h bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm4
 
 * BOTTOM FVF MIRROR
 * No input cascode: the shunt drain is the FVF input, so its V_DS is the bias below and not
@@ -83,24 +84,26 @@ xm10t Z bottom_follow bottom_out VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.
 xc1 bottom_gate VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ loop compensation
 
 * BOTTOM BIAS
-* bottom_in = bottom_follow - V_GS(xm7) = I R: the replica cancels the follower's V_GS,
-* so the shunt V_DS is 0.53 V at tt, 0.41 V at ss_cold and 0.66 V at ff_hot.
-xm11a bottom_follow VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ bias 5 uA: the VBP reference as drawn
+* bottom_in = bottom_follow - V_GS(xm7) = Y - V_GS(xm14) + I R: the replica cancels the
+* follower's V_GS and xm14 follows Y, so V_DS of xm4 is V_GS(xm14) - I R at every supply.
+* An nfet follows the n shunt's need: at fs, 1.71 V, 85 C xm5 needs 0.63 V at the 50 uA peak.
+xm11a bottom_follow VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ bias 3.1 uA: 5 VBP unit fingers, few for supply current
 xm11b bottom_follow VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm11
 xm11c bottom_follow VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm11
 xm11d bottom_follow VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm11
 xm11e bottom_follow VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm11
-xm11f bottom_follow VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm11
-xm11g bottom_follow VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm11
-xm11h bottom_follow VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm11
 xm12a bottom_follow bottom_follow bottom_rep VSS sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ replica of xm7, its finger and current density
 xm12b bottom_follow bottom_follow bottom_rep VSS sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ finger of xm12
-xm12c bottom_follow bottom_follow bottom_rep VSS sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ finger of xm12
 * Drawn as four segments; each extra pair of heads is worth 1 um of body, so 4 x (l/4 - 0.75).
-xr1a bottom_rep r1_1 VSS sky130_fd_pr__res_high_po w=0.35 l=26.75 $ sets V_DS of xm5; as 110 um in one piece
-xr1b r1_1 r1_2 VSS sky130_fd_pr__res_high_po w=0.35 l=26.75 $ segment of xr1
-xr1c r1_2 r1_3 VSS sky130_fd_pr__res_high_po w=0.35 l=26.75 $ segment of xr1
-xr1d r1_3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=26.75 $ segment of xr1
+xr1a bottom_rep r1_1 VSS sky130_fd_pr__res_high_po w=0.35 l=17.65 $ V_DS of xm4 below V_GS of xm14; as 73.6 um in one piece
+xr1b r1_1 r1_2 VSS sky130_fd_pr__res_high_po w=0.35 l=17.65 $ segment of xr1
+xr1c r1_2 r1_3 VSS sky130_fd_pr__res_high_po w=0.35 l=17.65 $ segment of xr1
+xr1d r1_3 bottom_y VSS sky130_fd_pr__res_high_po w=0.35 l=17.65 $ segment of xr1
+xm14 VDD Y bottom_y bottom_y sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower of Y, body at source
+xm16a bottom_y VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 5 uA: replica 3.1, follower 1.9; 4 VBN unit fingers
+xm16b bottom_y VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ finger of xm16
+xm16c bottom_y VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ finger of xm16
+xm16d bottom_y VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ finger of xm16
 xm13a VSS bottom_follow VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ decoupling
 xm13b VSS bottom_follow VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger of xm13
 
@@ -113,7 +116,7 @@ xm15a top_in top_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.1
 xm15b top_in top_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger of xm15
 xm15c top_in top_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger of xm15
 xm15d top_in top_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger of xm15
-xm17a top_shift top_follow top_in VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ follower, weak inversion; xm22's finger
+xm17a top_shift top_follow top_in VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ follower, weak inversion
 xm17b top_shift top_follow top_in VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ finger of xm17
 xm17c top_shift top_follow top_in VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ finger of xm17
 xm17d top_shift top_follow top_in VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ finger of xm17
@@ -183,18 +186,15 @@ xm31b top_shift VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.
 xm31c top_shift VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ finger of xm31
 
 * TOP BIAS
-* top_in = top_follow + V_SG(xm17) = VDD - I R, as on the bottom side: 0.52 V of shunt V_SD at tt.
-xm21a top_follow VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bias 5 uA: the VBN reference as drawn
+* top_in = I0P - V_GS(xm22) - I R + V_SG(xm17): it follows Y through the n diode's gate, not
+* VDD, so V_DS of xm2 holds over the supply at a fixed step from V_GS of xm1.
+xm21a top_follow VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bias 2.5 uA: 2 VBN unit fingers, few for supply current
 xm21b top_follow VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ finger of xm21
-xm21c top_follow VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ finger of xm21
-xm21d top_follow VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ finger of xm21
-xm22a top_follow top_follow top_rep VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica of xm17, its finger and current density
-xm22b top_follow top_follow top_rep VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ finger of xm22
-xm22c top_follow top_follow top_rep VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ finger of xm22
-xr2a VDD r2_1 VSS sky130_fd_pr__res_high_po w=0.35 l=24.25 $ sets V_SD of xm15; as 100 um in one piece
-xr2b r2_1 r2_2 VSS sky130_fd_pr__res_high_po w=0.35 l=24.25 $ segment of xr2
-xr2c r2_2 r2_3 VSS sky130_fd_pr__res_high_po w=0.35 l=24.25 $ segment of xr2
-xr2d r2_3 top_rep VSS sky130_fd_pr__res_high_po w=0.35 l=24.25 $ segment of xr2
+xm22 VDD I0P top_rep top_rep sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower of I0P, body at source
+xr2a top_rep r2_1 VSS sky130_fd_pr__res_high_po w=0.35 l=20.5 $ sets V_SD of xm15 and V_DS of xm2; as 85 um in one piece
+xr2b r2_1 r2_2 VSS sky130_fd_pr__res_high_po w=0.35 l=20.5 $ segment of xr2
+xr2c r2_2 r2_3 VSS sky130_fd_pr__res_high_po w=0.35 l=20.5 $ segment of xr2
+xr2d r2_3 top_follow VSS sky130_fd_pr__res_high_po w=0.35 l=20.5 $ segment of xr2
 xm23a VDD top_follow VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ decoupling
 xm23b VDD top_follow VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger of xm23
 
