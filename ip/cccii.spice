@@ -7,33 +7,37 @@
 * Mixed translinear loop of 'High-performance Second-Generation Controlled Current Conveyor
 * CCCII and High Frequency Applications', section II. Bodies are tied to sources for headroom.
 * The copies are drawn at their diodes' width: their drains follow Y (TOP BIAS, BOTTOM BIAS),
-* so their V_DS no longer moves with the supply; they sit 0.25 V (n) and 0.06 V (p) below
-* the diodes' V_GS, which is what the shunts' headroom at 1.71 V leaves.
+* so their V_DS no longer moves with the supply; they sit a fixed step below the diodes' V_GS,
+* what the shunts' headroom at 1.71 V leaves.
+* Moderate inversion, l = 0.7 (n) and 0.39 (p): Rx holds at 1.11x the I0 of the weak-inversion
+* loop. In weak inversion i_x = 2 I0 sinh(v / n U_T), and cc_b's X swing at the 50 uA peak gave
+* up to 1.07% THD at the low codes that -40 C with passives low trims to. Deeper in strong
+* inversion (l = 1.0 and 0.45, 1.22x I0) the n and p halves' gm/Id part at sf and HD2 grows.
 * Each diode is drawn as two mirrored halves in wells Y | X X | Y, each copy in the middle well.
-xm1a I0P I0P Y Y sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ n diode, gm/Id 21 at 16 uA; two fingers a Y well
-xm1b I0P I0P Y Y sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ finger of xm1
-xm1c I0P I0P Y Y sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ finger of xm1
-xm1d I0P I0P Y Y sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ finger of xm1
-xm2a top_in I0P X X sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ copy of xm1
-xm2b top_in I0P X X sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ finger of xm2
-xm2c top_in I0P X X sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ finger of xm2
-xm2d top_in I0P X X sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ finger of xm2
-xm3a I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ p diode, gm/Id 15 at 16 uA; four fingers a Y well
-xm3b I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
-xm3c I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
-xm3d I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
-xm3e I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
-xm3f I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
-xm3g I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
-xm3h I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
-xm4a bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ copy of xm3
-xm4b bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm4
-xm4c bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm4
-xm4d bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm4
-xm4e bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm4
-xm4f bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm4
-xm4g bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm4
-xm4h bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm4
+xm1a I0P I0P Y Y sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.7 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ n diode, moderate inversion; two fingers a Y well
+xm1b I0P I0P Y Y sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.7 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ finger of xm1
+xm1c I0P I0P Y Y sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.7 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ finger of xm1
+xm1d I0P I0P Y Y sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.7 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ finger of xm1
+xm2a top_in I0P X X sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.7 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ copy of xm1
+xm2b top_in I0P X X sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.7 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ finger of xm2
+xm2c top_in I0P X X sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.7 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ finger of xm2
+xm2d top_in I0P X X sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.7 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ finger of xm2
+xm3a I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.39 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ p diode, W/L 5.4x the n side's for near-equal gm; four fingers a Y well
+xm3b I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.39 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
+xm3c I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.39 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
+xm3d I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.39 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
+xm3e I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.39 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
+xm3f I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.39 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
+xm3g I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.39 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
+xm3h I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.39 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
+xm4a bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.39 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ copy of xm3
+xm4b bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.39 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm4
+xm4c bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.39 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm4
+xm4d bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.39 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm4
+xm4e bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.39 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm4
+xm4f bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.39 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm4
+xm4g bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.39 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm4
+xm4h bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.39 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm4
 
 * BOTTOM FVF MIRROR
 * No input cascode: the shunt drain is the FVF input, so its V_DS is the bias below and not

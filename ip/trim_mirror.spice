@@ -2,9 +2,9 @@
 * both sides' currents come from VBP so that P and N share one current; VBN biases cascodes only
 
 * N REFERENCE
-* two VBP copies give 11.2 uA into 32 units, 0.35 uA a unit
+* two VBP copies give 12.5 uA into 32 units, 0.39 uA a unit (nominal ratio 2 x 10/8 of 5 uA)
 * reference units = (N0 + 32) x 10 uA / 16 uA, so they change with N0
-xfeed1a feed_d VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ VBP reference copy in its unit finger, 9 of its 8: 12% over the bias to centre f0
+xfeed1a feed_d VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ VBP reference copy in its unit finger, 10 of its 8: I0 for the loop's moderate inversion
 xfeed1b feed_d VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xfeed1
 xfeed1c feed_d VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xfeed1
 xfeed1d feed_d VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xfeed1
@@ -13,7 +13,8 @@ xfeed1f feed_d VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0
 xfeed1g feed_d VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xfeed1
 xfeed1h feed_d VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xfeed1
 xfeed1i feed_d VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xfeed1
-xfeed2a feed_d VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ VBP reference copy in its unit finger, 9 of its 8: 12% over the bias to centre f0
+xfeed1j feed_d VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xfeed1
+xfeed2a feed_d VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ VBP reference copy in its unit finger, 10 of its 8: I0 for the loop's moderate inversion
 xfeed2b feed_d VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xfeed2
 xfeed2c feed_d VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xfeed2
 xfeed2d feed_d VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xfeed2
@@ -22,6 +23,7 @@ xfeed2f feed_d VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0
 xfeed2g feed_d VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xfeed2
 xfeed2h feed_d VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xfeed2
 xfeed2i feed_d VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xfeed2
+xfeed2j feed_d VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xfeed2
 * a cascode holds the copies at the V_SD of xm8 in bias (0.24 V at tt, 0.17 V at ss_cold),
 * where gate_cn, fixed above VSS, left it to follow VDD
 xfcasa gate_cn feed_bias feed_d VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ feed cascode, 96 um in the P unit's finger; l = 1 for low DIBL
