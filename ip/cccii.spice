@@ -190,15 +190,27 @@ xm31b top_shift VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.
 xm31c top_shift VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ finger of xm31
 
 * TOP BIAS
-* top_in = I0P - V_GS(xm22) - I R + V_SG(xm17): it follows Y through the n diode's gate, not
-* VDD, so V_DS of xm2 holds over the supply at a fixed step from V_GS of xm1.
-xm21a top_follow VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bias 2.5 uA: 2 VBN unit fingers, few for supply current
-xm21b top_follow VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ finger of xm21
-xm22 VDD I0P top_rep top_rep sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower of I0P, body at source
-xr2a top_rep r2_1 VSS sky130_fd_pr__res_high_po w=0.35 l=20.5 $ sets V_SD of xm15 and V_DS of xm2; as 85 um in one piece
-xr2b r2_1 r2_2 VSS sky130_fd_pr__res_high_po w=0.35 l=20.5 $ segment of xr2
-xr2c r2_2 r2_3 VSS sky130_fd_pr__res_high_po w=0.35 l=20.5 $ segment of xr2
-xr2d r2_3 top_follow VSS sky130_fd_pr__res_high_po w=0.35 l=20.5 $ segment of xr2
+* top_in = top_follow + V_SG(xm17) = top_hi + V_SG(xm17) - V_SG(xm25) = top_hi, and
+* top_hi = top_rep + I R = I0P - V_GS(xm22) + I R: V_DS of xm2 is V_GS(xm1) - V_GS(xm22) + I R,
+* set against Y through the n diode's gate, not VDD, and free of the followers' V_SG, which
+* falls 0.2 V from -40 to 85 C. I R is a VBN-like current in a res_high_po, so it holds over
+* temperature as gm R_B does.
+xm24a top_hi VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ 3.75 uA into the shift and the replica: 6 VBP unit fingers
+xm24b top_hi VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm24
+xm24c top_hi VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm24
+xm24d top_hi VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm24
+xm24e top_hi VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm24
+xm24f top_hi VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm24
+xr2a top_hi r2_1 VSS sky130_fd_pr__res_high_po w=0.35 l=14.25 $ 2.5 uA: the step I R of V_DS of xm2; as 60 um in one piece
+xr2b r2_1 r2_2 VSS sky130_fd_pr__res_high_po w=0.35 l=14.25 $ segment of xr2
+xr2c r2_2 r2_3 VSS sky130_fd_pr__res_high_po w=0.35 l=14.25 $ segment of xr2
+xr2d r2_3 top_rep VSS sky130_fd_pr__res_high_po w=0.35 l=14.25 $ segment of xr2
+xm25 top_follow top_follow top_hi VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica of xm17, its finger, near its density at 1.25 uA
+xm26 top_follow VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ the replica's 1.25 uA: 1 VBN unit finger
+xm22 VDD I0P top_rep top_rep sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower of I0P, body at source, 1.25 uA
+xm21a top_rep VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 3.75 uA: the shift's 2.5 and the follower's 1.25; 3 VBN unit fingers
+xm21b top_rep VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ finger of xm21
+xm21c top_rep VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ finger of xm21
 xm23a VDD top_follow VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ decoupling
 xm23b VDD top_follow VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger of xm23
 
