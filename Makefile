@@ -48,7 +48,7 @@ review-f1: layout
 # is not checked here)
 CROSSINGS := crossings/sikquad_crossings.toml
 JOBS ?= 4
-CROSSING_CORNERS := ss_cold_rc_low,ff_hot_lv_rc_low,ff_hot_lv_rc_high,sf_cold_lv,fs_hot_lv
+CROSSING_CORNERS := sf_cold_lv_low,ss_cold_rc_low,ff_hot_lv_rc_low,ff_hot_lv_rc_high,sf_cold_lv,fs_hot_lv
 
 .PHONY: crossings
 crossings: layout

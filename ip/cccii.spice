@@ -9,10 +9,11 @@
 * The copies are drawn at their diodes' width: their drains follow Y (TOP BIAS, BOTTOM BIAS),
 * so their V_DS no longer moves with the supply; they sit a fixed step below the diodes' V_GS,
 * what the shunts' headroom at 1.71 V leaves.
-* Moderate inversion, l = 0.7 (n) and 0.39 (p): Rx holds at 1.11x the I0 of the weak-inversion
+* Moderate inversion, l = 0.7 (n) and 0.35 (p): Rx holds at 1.11x the I0 of the weak-inversion
 * loop. In weak inversion i_x = 2 I0 sinh(v / n U_T), and cc_b's X swing at the 50 uA peak gave
 * up to 1.07% THD at the low codes that -40 C with passives low trims to. Deeper in strong
-* inversion (l = 1.0 and 0.45, 1.22x I0) the n and p halves' gm/Id part at sf and HD2 grows.
+* inversion (l = 1.0 and 0.45, 1.22x I0) the n and p halves' gm/Id part at sf and HD2 grows;
+* p at l = 0.35, the stronger half, holds HD2 lowest at sf, -40 C.
 * Each diode is drawn as two mirrored halves in wells Y | X X | Y, each copy in the middle well.
 xm1a I0P I0P Y Y sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.7 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ n diode, moderate inversion; two fingers a Y well
 xm1b I0P I0P Y Y sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.7 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ finger of xm1
@@ -22,22 +23,22 @@ xm2a top_in I0P X X sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.7 ad=1.015 as=1.015 pd
 xm2b top_in I0P X X sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.7 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ finger of xm2
 xm2c top_in I0P X X sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.7 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ finger of xm2
 xm2d top_in I0P X X sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.7 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ finger of xm2
-xm3a I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.39 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ p diode, W/L 5.4x the n side's for near-equal gm; four fingers a Y well
-xm3b I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.39 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
-xm3c I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.39 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
-xm3d I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.39 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
-xm3e I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.39 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
-xm3f I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.39 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
-xm3g I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.39 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
-xm3h I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.39 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
-xm4a bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.39 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ copy of xm3
-xm4b bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.39 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm4
-xm4c bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.39 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm4
-xm4d bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.39 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm4
-xm4e bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.39 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm4
-xm4f bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.39 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm4
-xm4g bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.39 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm4
-xm4h bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.39 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm4
+xm3a I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ p diode, W/L 6x the n side's for near-equal gm; four fingers a Y well
+xm3b I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
+xm3c I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
+xm3d I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
+xm3e I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
+xm3f I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
+xm3g I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
+xm3h I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
+xm4a bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ copy of xm3
+xm4b bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm4
+xm4c bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm4
+xm4d bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm4
+xm4e bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm4
+xm4f bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm4
+xm4g bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm4
+xm4h bottom_in I0N X X sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm4
 
 * BOTTOM FVF MIRROR
 * No input cascode: the shunt drain is the FVF input, so its V_DS is the bias below and not
@@ -201,10 +202,10 @@ xm24c top_hi VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2
 xm24d top_hi VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm24
 xm24e top_hi VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm24
 xm24f top_hi VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm24
-xr2a top_hi r2_1 VSS sky130_fd_pr__res_high_po w=0.35 l=14.25 $ 2.5 uA: the step I R of V_DS of xm2; as 60 um in one piece
-xr2b r2_1 r2_2 VSS sky130_fd_pr__res_high_po w=0.35 l=14.25 $ segment of xr2
-xr2c r2_2 r2_3 VSS sky130_fd_pr__res_high_po w=0.35 l=14.25 $ segment of xr2
-xr2d r2_3 top_rep VSS sky130_fd_pr__res_high_po w=0.35 l=14.25 $ segment of xr2
+xr2a top_hi r2_1 VSS sky130_fd_pr__res_high_po w=0.35 l=24.25 $ 2.5 uA: the step I R of V_DS of xm2; as 100 um in one piece
+xr2b r2_1 r2_2 VSS sky130_fd_pr__res_high_po w=0.35 l=24.25 $ segment of xr2
+xr2c r2_2 r2_3 VSS sky130_fd_pr__res_high_po w=0.35 l=24.25 $ segment of xr2
+xr2d r2_3 top_rep VSS sky130_fd_pr__res_high_po w=0.35 l=24.25 $ segment of xr2
 xm25 top_follow top_follow top_hi VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica of xm17, its finger, near its density at 1.25 uA
 xm26 top_follow VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ the replica's 1.25 uA: 1 VBN unit finger
 xm22 VDD I0P top_rep top_rep sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower of I0P, body at source, 1.25 uA

@@ -31,7 +31,7 @@ BENCHES = {
     "model_trim": ("model against the extracted core", "after"),
     "trim_supply": ("extracted core", "after, code trimmed at 1.80 V"),
 }
-CORNER_ORDER = ("tt", "ss_cold", "ff_hot", "ss_cold_rc_low", "fs_hot_lv")
+CORNER_ORDER = ("tt", "ss_cold", "ff_hot", "sf_cold_lv_low", "fs_hot_lv")
 # rows judged on the mismatch samples alone take their typical figure from the nominal corner row
 TYPICAL_FROM = {"f0_trim_lo": "f0_trim_lo_corners", "f0_trim_hi": "f0_trim_hi_corners", "f0_temp": "f0_temp_corners",
                 "q": "q_corners", "thd": "thd_corners", "thd_stretch": "thd_corners"}

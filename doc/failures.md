@@ -315,3 +315,86 @@ sources and their contact columns in the "rc" netlist (hundreds of Ohm a finger 
 network), about 38 Ohm from X and 27 Ohm from Y to their sources. Half-width loop fingers, twice as
 many, took these only to 25 and 20 Ohm (extraction of a scratch copy), so finger width is no cure.
 Open: Rx with "rc" within 1% of "c".
+
+## f0 over the supply: the loop copies' V_DS (design review R11)
+Cause: xm2 and xm4 ran from rail-referenced nodes (top_in = VDD - I R, bottom_in = I R) to X at
+VDD/2, so their V_DS moved half the supply and DIBL at l = 0.35 moved the loop current 7% from 1.71
+to 1.89 V, on top of I0's 6.8%. `signoff sim signoff/sikquad.toml conveyor --corner tt --samples 0
+--schematic --at vdd=1.71,1.8,1.89` read Rx 1812.9, 1704.5, 1624.0 Ohm (-10.4%).
+
+Attempt 1, both followers' bias from the diodes' gates (top from I0P through an nfet follower and
+a resistor, bottom from I0N through a pfet follower): the copies' V_DS tracks the diodes' V_GS at
+every code, but at code 63 that V_GS takes the shunts' headroom: margins bench shunt_margin_mv 22.5
+at ss_cold, and xm5 -78 mV at the 50 uA peak at fs_hot_lv, where the slow pfet diode's V_SG went
+into xm4's V_DS. Attempt 2, both from Y through plain followers: a pfet follower's V_SG spans
+0.135 (ff_hot) to 0.48 V (ss_cold), which starves xm2 at ff_hot.
+
+Kept: top from I0P (nfet follower xm22, xr2), bottom from Y (nfet follower xm14, xr1, sink xm16),
+the copies back at their diodes' widths. Same conveyor command: Rx 1860.5, 1804.0, 1770.6 Ohm
+(-4.8%); lpf bench f0_mid_mhz 1.8711, 1.9276, 1.9624 (-2.9% and +1.8% from 1.80 V). Least shunt
+margin 50.5 mV (ss_cold_rc_low, xm19, code 63, -50 uA), over tt, ss_cold, ff_hot, ss_cold_rc_low
+and fs_hot_lv. The rest of the supply slope is I0: the trim mirror's feeds xfeed1/2 (+5.1% from
+1.71 to 1.89 V, V_SD 0.29 to 0.46 V against 0.72 V of xm8) and its P outputs (+1.5%), not yet mended.
+
+## I0 over the supply: bias and trim mirror copies (design review R11)
+Cause: the trim mirror's VBP copies xfeed1/2 sat at V_SD = VDD - gate_cn (0.29 to 0.46 V from 1.71
+to 1.89 V at tt) against 0.72 V on xm8 in bias, its P outputs at VDD - P (0.31 to 0.40 V) against
+0.47 V on their diode, and in bias xm3 and xm5 copied xm4 at 0.55 to 0.73 V and 1.06 to 1.24 V
+of V_SD against 0.73 V. A scratch operating-point deck (one conveyor on bias, trim mirror and
+signal ground, code 32, tt) read I0 15.60 and 16.65 uA at 1.71 and 1.89 V (+6.7%): xfeed1 +5.1%,
+xm8 +1.3%, the P outputs against their diode +1.5%.
+
+Fix: low-voltage cascodes hold xm3, xm4, xm5 and xm8 at one V_SD (vpc from xpb, xpbn); the same
+bias (xfb, xfbn) holds xfeed1/2 through xfcas at xm8's V_SD (0.26 V at tt, 0.18 V at ss_cold);
+the P reference (xprc) and each P output (xpc1..3) are cascoded from out_bias. xcasr and xcasc
+became wide for xfcas's headroom under gate_cn at 1.71 V, -40 C. vpc draws nothing while the core
+is off, so it had to follow the start-up kick: the first version (xms4 from start to VSS) started
+the core by itself and the start_kick_grounded fault no longer stopped it at tt; xms4 now ties
+vpc to gate_p while start is high, and the fault stops the start-up at tt and ss_cold again.
+The same deck then read I0 17.17 and 17.29 uA (+0.69%, 3.8 %/V); the N outputs are not
+cascoded (no headroom for a cascode under N at ss_cold, code 63) and I0N reads +0.93%.
+
+The bias branches and the higher I0 raised supply current from 1.3432 to 1.3649 mA (supply bench,
+tt, schematic); the cascode biases went to 1 uA and the conveyors' FVF replicas to 2.5 uA (xm11,
+xm12, xm21, xr1, xr2 rescaled). xr2 at 2.5 uA first left xm19 at 23.9 mV at sf_cold_lv
+(margins bench, crossings); l = 85 gives 60.3 mV there.
+
+The two entries above were run on the schematic that gave each device one instance. Written as
+drawn (one instance a finger), with the VBP copies in 0.75 um fingers, `signoff sim
+signoff/sikquad.toml conveyor lpf trim_supply --corner tt --samples 0 --schematic` read Rx 1766.4,
+1757.1, 1750.5 Ohm at 1.71, 1.80, 1.89 V (-0.9%) and f0_supply -0.65 to +0.40%.
+
+## xm2, xm17 and xm20 in triode at 85 C: the top bias's follower V_SG (design review R11)
+Cause: with top_in = I0P - V_GS(xm22) - I R + V_SG(xm17), the pfet follower's V_SG (about 0.2 V
+less at 85 C than at -40 C) went into xm2's V_DS: `signoff sim signoff/sikquad.toml lpf margins
+--corner tt,fs_hot_lv,ff_hot,ss_cold_rc_low --samples 0 --schematic` read xm2 at -70 mV of
+V_DS - V_DSAT at fs_hot_lv (-28 mV at ff_hot), xm17 -88 mV and the output cascode xm20 -124 mV
+at the 50 uA peaks, +330 mV at ss_cold_rc_low, and stop_db 34.25 dB at fs_hot_lv, 85 C (row main,
+at least 35).
+Fix: top_in = top_hi + V_SG(xm17) - V_SG(xm25), with xm25 a replica of xm17 in its finger, and
+top_hi = I0P - V_GS(xm22) + I R, the resistor between the follower's source and a VBP source
+(xm24) above it; xm2's V_DS is V_GS(xm1) - V_GS(xm22) + I R. The same command read xm2 113 to
+173 mV over the four corners, xm19 at least 104 mV, stop_db 42.0 dB at fs_hot_lv, 85 C.
+Tried on the bottom side as well (bottom_y = I0N + V_SG of a pfet follower, the step below it):
+V_SD of xm4 then rose with temperature, f0 at tt read -4.9% at -40 C and +5.5% at 85 C from
+27 C, and xm5 fell to -182 mV at fs_hot_lv, code 63. The bottom keeps the nfet follower of Y;
+its split of X - VSS leaves xm5 29.8 mV (fs_hot_lv, code 63, -50 uA) and xm4 -9.5 mV (ff_hot,
+code 63) at code 63, where neither corner trims (codes 28 and 16); at code 32 xm5 reads 67.8 mV
+(fs_hot_lv) and xm4 28.4 mV (ff_hot).
+
+## THD at -40 C with passives low: cc_b's loop in weak inversion (design review R14)
+Cause: passives low trim to low codes at -40 C (13 to 22), so cc_b's loop runs on 0.6x the mid-code
+I0 against the 50 uA peak; in weak inversion i_x = 2 I0 sinh(v / n U_T). With the supply fixes
+above, `signoff sim build/crossings/thd_sweep.toml thd --corner <the ten -40 C, passives-low
+sweep corners> --samples 0 --schematic` (the sweep file as `make crossings` writes it) read up to
+1.07% (fs, 1.71 V), 1.03% (ff, 1.89 V), 1.02% (tt, 1.89 V), 1.01% (sf, 1.71 V), the low range;
+in the thd bench's record HD3 was 0.83 to 0.91%, HD2 0.37 to 0.66%.
+Attempt 1, I0 1.22x (feed 11 of 8 fingers) and the pairs at l = 0.89 (n) and 0.41 (p), Rx held:
+fs 0.55%, sf 1.00% (HD2 0.60, HD3 0.78%). Attempt 2, l = 1.0 and 0.45: sf 1.09% (HD2 0.80%); in
+strong inversion gm/Id of the n and p halves part at the skewed corners. Attempt 3, I0 1.11x
+(feed 10 of 8), l = 0.7 and 0.39: sf 0.89%, fs 0.69%, the other eight at most 0.74%; idd 1.319 mA.
+The top bias change above (xm2's V_DS from a resistor step of 60 um) then took sf to 0.96% and
+fs to 0.77%; 80 um read 0.96%, 100 um 0.93% and 0.73%. Attempt 4, the p pairs at l = 0.37:
+sf 0.87%; at 0.42: 1.02%; at 0.35: 0.84% (fs 0.75%).
+Kept: l = 0.7 (n) and 0.35 (p), I0 1.11x, the step at 100 um. The extracted sweep is in
+doc/crossings.md.
