@@ -759,16 +759,22 @@ def centroid(a, b, rail):
     return dummies(order, rail)
 
 
-def loop_wells(kind, dev, diode, copy):
+def loop_wells(kind, dev, diode, copy, followers=()):
     """A loop pair in wells Y | X X | Y: the diode's halves in the outer wells, the copy in the
     middle one. Each half has an even finger count, so it starts and ends on its source: the
     halves are mirror images about the row's centre and the dummies abut the sources. The
-    sources carry the signal, so they strap to their track on metal."""
+    sources carry the signal, so they strap to their track on metal. Each of `followers` (body
+    at its source) takes one more well of its own after them, on its source."""
     d, c = fingers(dev[diode]), fingers(dev[copy])
     assert len(d) % 4 == 0 and len(c) % 4 == 0, "even finger count in each half"
     y, x = dev[diode][0].nets[3], dev[copy][0].nets[3]
     half = len(d) // 2
-    return Wells(kind, [(y, dummies(d[:half], y)), (x, dummies(c, x)), (y, dummies(d[half:], y))], strap=True)
+    wells = [(y, dummies(d[:half], y)), (x, dummies(c, x)), (y, dummies(d[half:], y))]
+    for name in followers:
+        body = dev[name][0].nets[3]
+        assert all(f.nets[2] == body == f.nets[3] for f in dev[name]), f"{name}: body at its source"
+        wells.append((body, fingers(dev[name])))
+    return Wells(kind, wells, strap=True)
 
 
 def rows_of(kind, rail, names, dev, placed):
@@ -794,29 +800,32 @@ def rows_of(kind, rail, names, dev, placed):
 # rows pair up across a shared channel, so a new list makes a new row.
 CCCII_VDD_ROWS = [["xm8", "xm23"],
                   ["xm11", "xm30"],
-                  [("xm15", "xm19"), "xm17", "xm22"],
+                  [("xm15", "xm19"), "xm17"],
                   ["xm20"]]
 CCCII_LOOP_P = ("xm3", "xm4")   # diode, copy
 CCCII_LOOP_N = ("xm1", "xm2")
+CCCII_FOLLOWERS_N = ("xm14", "xm22")   # nfet followers, body at source: wells beside the loop nfets'
 CCCII_VSS_ROWS = [["xm10", "xm13"],
                   [("xm5", "xm9"), "xm7", "xm12"],
-                  ["xm18", "xm21", "xm31"],
+                  ["xm18", "xm21", "xm31", "xm16"],
                   ["xr1", "xr2", "xr3"]]
 CCCII_MIMS = ["xc4", "xc2", "xc1"]
 
 
 def cccii(devices, ports):
     dev = by_device(devices)
-    placed = set(CCCII_LOOP_P + CCCII_LOOP_N + tuple(CCCII_MIMS))
+    placed = set(CCCII_LOOP_P + CCCII_LOOP_N + CCCII_FOLLOWERS_N + tuple(CCCII_MIMS))
     # The loop pairs have bodies Y and X: each half-device gets its own well, in the order
     # Y X X Y along the row (the two X halves share one well), so that both devices of a pair
     # have their centroid at the row's centre. Side by side, because the wells of one row
     # share the row's channel and tap rows: n-wells 1.27 apart, and the loop nfets' p-wells
     # in one deep n-well with bars of its ring between them (6.3 um between deep n-wells).
+    # The nfet followers xm14 and xm22 (bodies at their sources) take two more p-wells in
+    # that deep n-well, right of the loop's: the loop halves stay mirror images.
     # Loop fingers are 3.5 to 7 um wide: with 1.7 to 3.5 um fingers Rx fell 6.4% from 27 to 85 C at
     # fs, 1.71 V (4.4% now), which took f0_temp in the high range to +10%.
     loop_p = loop_wells("p", dev, *CCCII_LOOP_P)
-    loop_n = loop_wells("iso", dev, *CCCII_LOOP_N)
+    loop_n = loop_wells("iso", dev, *CCCII_LOOP_N, followers=CCCII_FOLLOWERS_N)
     vdd = rows_of("p", "VDD", CCCII_VDD_ROWS, dev, placed)
     vss = rows_of("n", "VSS", CCCII_VSS_ROWS, dev, placed)
     missing = set(dev) - placed
