@@ -694,6 +694,39 @@ def periphery(devices, kind, rail):
     return [Finger(d.nets[2], d.nets[1], d.nets[0], d.w, d.l) for d in devices if d.kind == kind]
 
 
+def device_groups(devices, kind):
+    """Consecutive instances of one kind with the same nets and size: the fingers of one device."""
+    out = []
+    for d in devices:
+        if d.kind != kind:
+            continue
+        if out and (out[-1][0].nets, out[-1][0].w, out[-1][0].l) == (d.nets, d.w, d.l):
+            out[-1].append(d)
+        else:
+            out.append([d])
+    return out
+
+
+def beside_array(kind, rail, groups, unit, x0s, limit):
+    """The array's dummy rows (unit = w, l, count; starting at x0s), each extended by the devices
+    at least half as wide a finger as the units, whole and in netlist order, each into the first
+    row that then still ends within `limit`. Returns those rows and the other devices' fingers."""
+    w, l, n = unit
+
+    def row(x0, extra):
+        dummy = [Finger(rail, rail, rail, w, l) for _ in range(n)]
+        return Row(kind, rail, dummy + [Finger(f.left, f.gate, f.right, f.w, f.l) for f in extra], x0=x0)
+    beside, rest = [[] for _ in x0s], []
+    for g in groups:
+        fs = [Finger(d.nets[2], d.nets[1], d.nets[0], d.w, d.l) for d in g]
+        k = next((k for k, x0 in enumerate(x0s) if g[0].w >= w / 2 and row(x0, beside[k] + fs).x1 <= limit), None)
+        if k is None:
+            rest += fs
+        else:
+            beside[k] += fs
+    return [row(x0, extra) for x0, extra in zip(x0s, beside)], rest
+
+
 # CELLS
 def trim_mirror(devices, ports):
     units = {k: [d for d in devices if d.kind == k and d.depth > 1] for k in ("pfet", "nfet")}
@@ -709,9 +742,15 @@ def trim_mirror(devices, ports):
     # the lower row of a facing pair sits a quarter pitch over: verticals of the two never meet
     def offset(i, k):
         return snap(pitch[k] / 4) if i % 2 else 0.0
-    p_list = [Row("p", "VDD", periphery(own, "pfet", "VDD")), dummy_row("p", "VDD", pw, pl, pn, offset(1, "pfet"))]
+
+    # The p cascodes are as tall as the p units: they extend the array's two dummy rows into the
+    # width that the n array leaves, so that only the short p periphery takes a row of its own.
+    limit = max(Row("n", "VSS", r, x0=offset(i + 1, "nfet")).x1 for i, r in enumerate(n_rows))
+    x0s = [offset(1, "pfet"), offset(len(p_rows), "pfet")]
+    beside, short = beside_array("p", "VDD", device_groups(own, "pfet"), (pw, pl, pn), x0s, limit)
+    p_list = [Row("p", "VDD", short), beside[0]]
     p_list += [Row("p", "VDD", r, x0=offset(i, "pfet")) for i, r in enumerate(p_rows)]
-    p_list += [dummy_row("p", "VDD", pw, pl, pn, offset(len(p_rows), "pfet"))]
+    p_list += [beside[1]]
     if len(p_list) % 2:
         p_list.append(None)
     n_list = [dummy_row("n", "VSS", nw, nl, nn, 0.0)]
