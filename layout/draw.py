@@ -42,6 +42,8 @@ GRID = 0.005
 RES_PITCH = 1.00  # segments of a resistor bank: psdm 0.38 apart
 RISER = 0.45      # met1 riser pitch beside a resistor bank
 WIDE = 4          # tracks and spine columns of a net that carries signal current
+SRC_CUTS = 2      # licon columns in a strapped source column (a loop source)
+SRC_COL = (2 * SRC_CUTS - 1) * CUT + 0.12   # its width: 0.06 from the cuts to the gates
 RING_GAP = 0.8    # substrate ring to the nearest well edge (p tap to n-well 0.13)
 # tap edge to tap edge: nwells of two nets 1.27 apart; a deep n-well 4.5 from other n-well
 GAPS = {("p", "p"): 1.7, ("p", "iso"): 6.05, ("iso", "p"): 6.05, ("iso", "n"): 2.1, ("n", "iso"): 2.1,
@@ -111,6 +113,7 @@ class Drawing:
 
     def cuts(self, layer, x0, y0, x1, y1, size, space, inset):
         """An array of square cuts centred in a box, inset from its edges."""
+        x0, x1, y0, y1 = min(x0, x1), max(x0, x1), min(y0, y1), max(y0, y1)
         pitch = size + space
         nx = max(1, int((x1 - x0 - 2 * inset - size) / pitch + 1e-6) + 1)
         ny = max(1, int((y1 - y0 - 2 * inset - size) / pitch + 1e-6) + 1)
@@ -267,12 +270,17 @@ class Row:
         for seg in chains:
             # a column clears the met1 pads of the gates beside it
             widths = [max(SD, 0.80 - min(f.l for f in seg[max(0, i - 1):i + 1])) for i in range(len(seg) + 1)]
-            x0, cols, gates = x, [(x + widths[0] / 2, seg[0].left, seg[0].w)], []
+            if self.strap:
+                # a strapped source column takes two columns of contacts: its licons dominate
+                # the source's resistance (185 Ohm a cut on n diffusion, 585 on p)
+                nets = [seg[0].left] + [f.right for f in seg]
+                widths = [max(wd, SRC_COL) if n == self.rail else wd for wd, n in zip(widths, nets)]
+            x0, cols, gates = x, [(x + widths[0] / 2, seg[0].left, seg[0].w, widths[0])], []
             x += widths[0]
             for i, f in enumerate(seg):
                 gates.append((x + f.l / 2, f.gate, f.w, f.l))
                 x += f.l
-                cols.append((x + widths[i + 1] / 2, f.right, f.w))
+                cols.append((x + widths[i + 1] / 2, f.right, f.w, widths[i + 1]))
                 x += widths[i + 1]
             self.segments.append(((x0, x), cols, gates))
             self.up += [(c[0], c[1]) for c in cols if c[1] != self.rail or self.strap]
@@ -313,11 +321,15 @@ class Row:
         for (sx0, sx1), cols, gates in self.segments:
             w = cols[0][2]
             d.box("diff", sx0, y(-w), sx1, y(0))
-            for x, net, w in cols:
-                d.cuts("licon", x - CUT / 2, y(-w), x + CUT / 2, y(0), CUT, CUT, 0.06)
+            for x, net, w, cw in cols:
+                # one column of licons, SRC_CUTS in a strapped source column
+                k = SRC_CUTS if self.strap and net == self.rail else 1
+                lw = (2 * k - 1) * CUT
+                cx = cw / 2 if k > 1 else CUT / 2
+                d.cuts("licon", x - cx, y(-w), x + cx, y(0), CUT, CUT, 0.06)
                 n = max(1, int((w - 0.12 - CUT) / 0.34 + 1e-6) + 1)
                 half = ((n - 1) * 0.34 + CUT) / 2 + 0.085
-                d.box("li", x - 0.085, y(-w / 2 - half), x + 0.085, y(-w / 2 + half))
+                d.box("li", x - lw / 2, y(-w / 2 - half), x + lw / 2, y(-w / 2 + half))
                 d.cuts("mcon", x - CUT / 2, y(-w / 2 - half), x + CUT / 2, y(-w / 2 + half), CUT, 0.19, 0.0)
                 if net == self.rail and self.strap:
                     d.box("met1", x - M1W / 2, y_tap, x + M1W / 2, track_y[net] - face * 0.16)
