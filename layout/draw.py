@@ -42,6 +42,8 @@ GRID = 0.005
 RES_PITCH = 1.00  # segments of a resistor bank: psdm 0.38 apart
 RISER = 0.45      # met1 riser pitch beside a resistor bank
 WIDE = 4          # tracks and spine columns of a net that carries signal current
+SRC_CUTS = 2      # licon columns in a strapped source column (a loop source)
+SRC_COL = (2 * SRC_CUTS - 1) * CUT + 0.12   # its width: 0.06 from the cuts to the gates
 RING_GAP = 0.8    # substrate ring to the nearest well edge (p tap to n-well 0.13)
 # tap edge to tap edge: nwells of two nets 1.27 apart; a deep n-well 4.5 from other n-well
 GAPS = {("p", "p"): 1.7, ("p", "iso"): 6.05, ("iso", "p"): 6.05, ("iso", "n"): 2.1, ("n", "iso"): 2.1,
@@ -111,6 +113,7 @@ class Drawing:
 
     def cuts(self, layer, x0, y0, x1, y1, size, space, inset):
         """An array of square cuts centred in a box, inset from its edges."""
+        x0, x1, y0, y1 = min(x0, x1), max(x0, x1), min(y0, y1), max(y0, y1)
         pitch = size + space
         nx = max(1, int((x1 - x0 - 2 * inset - size) / pitch + 1e-6) + 1)
         ny = max(1, int((y1 - y0 - 2 * inset - size) / pitch + 1e-6) + 1)
@@ -267,12 +270,17 @@ class Row:
         for seg in chains:
             # a column clears the met1 pads of the gates beside it
             widths = [max(SD, 0.80 - min(f.l for f in seg[max(0, i - 1):i + 1])) for i in range(len(seg) + 1)]
-            x0, cols, gates = x, [(x + widths[0] / 2, seg[0].left, seg[0].w)], []
+            if self.strap:
+                # a strapped source column takes two columns of contacts: its licons dominate
+                # the source's resistance (185 Ohm a cut on n diffusion, 585 on p)
+                nets = [seg[0].left] + [f.right for f in seg]
+                widths = [max(wd, SRC_COL) if n == self.rail else wd for wd, n in zip(widths, nets)]
+            x0, cols, gates = x, [(x + widths[0] / 2, seg[0].left, seg[0].w, widths[0])], []
             x += widths[0]
             for i, f in enumerate(seg):
                 gates.append((x + f.l / 2, f.gate, f.w, f.l))
                 x += f.l
-                cols.append((x + widths[i + 1] / 2, f.right, f.w))
+                cols.append((x + widths[i + 1] / 2, f.right, f.w, widths[i + 1]))
                 x += widths[i + 1]
             self.segments.append(((x0, x), cols, gates))
             self.up += [(c[0], c[1]) for c in cols if c[1] != self.rail or self.strap]
@@ -313,11 +321,15 @@ class Row:
         for (sx0, sx1), cols, gates in self.segments:
             w = cols[0][2]
             d.box("diff", sx0, y(-w), sx1, y(0))
-            for x, net, w in cols:
-                d.cuts("licon", x - CUT / 2, y(-w), x + CUT / 2, y(0), CUT, CUT, 0.06)
+            for x, net, w, cw in cols:
+                # one column of licons, SRC_CUTS in a strapped source column
+                k = SRC_CUTS if self.strap and net == self.rail else 1
+                lw = (2 * k - 1) * CUT
+                cx = cw / 2 if k > 1 else CUT / 2
+                d.cuts("licon", x - cx, y(-w), x + cx, y(0), CUT, CUT, 0.06)
                 n = max(1, int((w - 0.12 - CUT) / 0.34 + 1e-6) + 1)
                 half = ((n - 1) * 0.34 + CUT) / 2 + 0.085
-                d.box("li", x - 0.085, y(-w / 2 - half), x + 0.085, y(-w / 2 + half))
+                d.box("li", x - lw / 2, y(-w / 2 - half), x + lw / 2, y(-w / 2 + half))
                 d.cuts("mcon", x - CUT / 2, y(-w / 2 - half), x + CUT / 2, y(-w / 2 + half), CUT, 0.19, 0.0)
                 if net == self.rail and self.strap:
                     d.box("met1", x - M1W / 2, y_tap, x + M1W / 2, track_y[net] - face * 0.16)
@@ -694,6 +706,39 @@ def periphery(devices, kind, rail):
     return [Finger(d.nets[2], d.nets[1], d.nets[0], d.w, d.l) for d in devices if d.kind == kind]
 
 
+def device_groups(devices, kind):
+    """Consecutive instances of one kind with the same nets and size: the fingers of one device."""
+    out = []
+    for d in devices:
+        if d.kind != kind:
+            continue
+        if out and (out[-1][0].nets, out[-1][0].w, out[-1][0].l) == (d.nets, d.w, d.l):
+            out[-1].append(d)
+        else:
+            out.append([d])
+    return out
+
+
+def beside_array(kind, rail, groups, unit, x0s, limit):
+    """The array's dummy rows (unit = w, l, count; starting at x0s), each extended by the devices
+    at least half as wide a finger as the units, whole and in netlist order, each into the first
+    row that then still ends within `limit`. Returns those rows and the other devices' fingers."""
+    w, l, n = unit
+
+    def row(x0, extra):
+        dummy = [Finger(rail, rail, rail, w, l) for _ in range(n)]
+        return Row(kind, rail, dummy + [Finger(f.left, f.gate, f.right, f.w, f.l) for f in extra], x0=x0)
+    beside, rest = [[] for _ in x0s], []
+    for g in groups:
+        fs = [Finger(d.nets[2], d.nets[1], d.nets[0], d.w, d.l) for d in g]
+        k = next((k for k, x0 in enumerate(x0s) if g[0].w >= w / 2 and row(x0, beside[k] + fs).x1 <= limit), None)
+        if k is None:
+            rest += fs
+        else:
+            beside[k] += fs
+    return [row(x0, extra) for x0, extra in zip(x0s, beside)], rest
+
+
 # CELLS
 def trim_mirror(devices, ports):
     units = {k: [d for d in devices if d.kind == k and d.depth > 1] for k in ("pfet", "nfet")}
@@ -709,9 +754,15 @@ def trim_mirror(devices, ports):
     # the lower row of a facing pair sits a quarter pitch over: verticals of the two never meet
     def offset(i, k):
         return snap(pitch[k] / 4) if i % 2 else 0.0
-    p_list = [Row("p", "VDD", periphery(own, "pfet", "VDD")), dummy_row("p", "VDD", pw, pl, pn, offset(1, "pfet"))]
+
+    # The p cascodes are as tall as the p units: they extend the array's two dummy rows into the
+    # width that the n array leaves, so that only the short p periphery takes a row of its own.
+    limit = max(Row("n", "VSS", r, x0=offset(i + 1, "nfet")).x1 for i, r in enumerate(n_rows))
+    x0s = [offset(1, "pfet"), offset(len(p_rows), "pfet")]
+    beside, short = beside_array("p", "VDD", device_groups(own, "pfet"), (pw, pl, pn), x0s, limit)
+    p_list = [Row("p", "VDD", short), beside[0]]
     p_list += [Row("p", "VDD", r, x0=offset(i, "pfet")) for i, r in enumerate(p_rows)]
-    p_list += [dummy_row("p", "VDD", pw, pl, pn, offset(len(p_rows), "pfet"))]
+    p_list += [beside[1]]
     if len(p_list) % 2:
         p_list.append(None)
     n_list = [dummy_row("n", "VSS", nw, nl, nn, 0.0)]
@@ -759,16 +810,22 @@ def centroid(a, b, rail):
     return dummies(order, rail)
 
 
-def loop_wells(kind, dev, diode, copy):
+def loop_wells(kind, dev, diode, copy, followers=()):
     """A loop pair in wells Y | X X | Y: the diode's halves in the outer wells, the copy in the
     middle one. Each half has an even finger count, so it starts and ends on its source: the
     halves are mirror images about the row's centre and the dummies abut the sources. The
-    sources carry the signal, so they strap to their track on metal."""
+    sources carry the signal, so they strap to their track on metal. Each of `followers` (body
+    at its source) takes one more well of its own after them, on its source."""
     d, c = fingers(dev[diode]), fingers(dev[copy])
     assert len(d) % 4 == 0 and len(c) % 4 == 0, "even finger count in each half"
     y, x = dev[diode][0].nets[3], dev[copy][0].nets[3]
     half = len(d) // 2
-    return Wells(kind, [(y, dummies(d[:half], y)), (x, dummies(c, x)), (y, dummies(d[half:], y))], strap=True)
+    wells = [(y, dummies(d[:half], y)), (x, dummies(c, x)), (y, dummies(d[half:], y))]
+    for name in followers:
+        body = dev[name][0].nets[3]
+        assert all(f.nets[2] == body == f.nets[3] for f in dev[name]), f"{name}: body at its source"
+        wells.append((body, fingers(dev[name])))
+    return Wells(kind, wells, strap=True)
 
 
 def rows_of(kind, rail, names, dev, placed):
@@ -794,29 +851,32 @@ def rows_of(kind, rail, names, dev, placed):
 # rows pair up across a shared channel, so a new list makes a new row.
 CCCII_VDD_ROWS = [["xm8", "xm23"],
                   ["xm11", "xm30"],
-                  [("xm15", "xm19"), "xm17", "xm22"],
+                  [("xm15", "xm19"), "xm17"],
                   ["xm20"]]
 CCCII_LOOP_P = ("xm3", "xm4")   # diode, copy
 CCCII_LOOP_N = ("xm1", "xm2")
+CCCII_FOLLOWERS_N = ("xm14", "xm22")   # nfet followers, body at source: wells beside the loop nfets'
 CCCII_VSS_ROWS = [["xm10", "xm13"],
                   [("xm5", "xm9"), "xm7", "xm12"],
-                  ["xm18", "xm21", "xm31"],
+                  ["xm18", "xm21", "xm31", "xm16"],
                   ["xr1", "xr2", "xr3"]]
 CCCII_MIMS = ["xc4", "xc2", "xc1"]
 
 
 def cccii(devices, ports):
     dev = by_device(devices)
-    placed = set(CCCII_LOOP_P + CCCII_LOOP_N + tuple(CCCII_MIMS))
+    placed = set(CCCII_LOOP_P + CCCII_LOOP_N + CCCII_FOLLOWERS_N + tuple(CCCII_MIMS))
     # The loop pairs have bodies Y and X: each half-device gets its own well, in the order
     # Y X X Y along the row (the two X halves share one well), so that both devices of a pair
     # have their centroid at the row's centre. Side by side, because the wells of one row
     # share the row's channel and tap rows: n-wells 1.27 apart, and the loop nfets' p-wells
     # in one deep n-well with bars of its ring between them (6.3 um between deep n-wells).
+    # The nfet followers xm14 and xm22 (bodies at their sources) take two more p-wells in
+    # that deep n-well, right of the loop's: the loop halves stay mirror images.
     # Loop fingers are 3.5 to 7 um wide: with 1.7 to 3.5 um fingers Rx fell 6.4% from 27 to 85 C at
     # fs, 1.71 V (4.4% now), which took f0_temp in the high range to +10%.
     loop_p = loop_wells("p", dev, *CCCII_LOOP_P)
-    loop_n = loop_wells("iso", dev, *CCCII_LOOP_N)
+    loop_n = loop_wells("iso", dev, *CCCII_LOOP_N, followers=CCCII_FOLLOWERS_N)
     vdd = rows_of("p", "VDD", CCCII_VDD_ROWS, dev, placed)
     vss = rows_of("n", "VSS", CCCII_VSS_ROWS, dev, placed)
     missing = set(dev) - placed
