@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
 cases by hand and reported only faults they could show. A second reading of the plan added three
-cases (R1 to R3). Each finding, its fix and the test or run that covers it are listed below.
+cases (R1 to R3). A review of the signed-off core at corners and mismatch samples outside CI's,
+and of its drawing against its schematic, added R11 to R17. Each finding, its fix and the test or
+run that covers it are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -156,3 +158,71 @@ cases (R1 to R3). Each finding, its fix and the test or run that covers it are l
        so the stability bench loads vcm_amp with the whole filter and prints ``zvcm_ohm`` at
        20 MHz; the thd bench prints ``vcm_peak_ua``.
      - every bench; ``stability`` and ``thd`` benches.
+   * - R11
+     - f0 at code 32 rose 11.5% from 1.71 to 1.89 V at tt: the trim mirror's VBP copies and
+       outputs sat at 0.26 to 0.46 V of V_SD against their diodes' 0.8 V, and the loop copies
+       xm2 and xm4 ran from rail-referenced nodes to X at VCM. A part trimmed at 1.80 V read
+       about -5.9% at 1.71 V.
+     - the trim does not hold in use
+     - Low-voltage cascodes hold every VBP copy and the bias's mirror at their diodes' V_SD, and
+       the trim mirror's P reference and outputs are cascoded. The loop copies' drains follow Y:
+       xm2's from I0P through an nfet follower and a resistor step, with a replica cancelling the
+       top follower's V_SG; xm4's from Y through an nfet follower (doc/failures.md). The conveyor
+       bench at tt on the schematic reads Rx 1703.2, 1695.3 and 1690.7 Ohm at 1.71, 1.80 and
+       1.89 V.
+     - row ``f0_supply`` of signoff/sikquad.toml (command bench ``trim_supply``: the code
+       trimmed at 1.80 V, f0 at 1.71 and 1.89 V, both ranges, every corner at 27 C, within
+       1.5%); the ``conveyor`` bench prints ``rx_ohm_1v71``, ``rx_ohm_1v80``, ``rx_ohm_1v89``.
+   * - R12
+     - f0_temp over 30 samples at tt: mean -5.35% (low range) and -5.44% (high) at -40 C, mean
+       minus 3 sigma -8.8 and -9.7%. I0 rose 43% from -40 to 85 C against the core's 30%.
+     - yield
+     - R11's cascodes; the loop in moderate inversion (R14) and the top bias free of the
+       followers' V_SG. The trim bench at tt on the schematic reads f0_temp -0.15 to +1.80%.
+     - row ``f0_temp_3sigma`` of signoff/sikquad.toml (30 samples at tt, statistic 3sigma,
+       within 8%).
+   * - R13
+     - Untrimmed f0 fell 5.9% from schematic to extraction: copies drawn in fingers of other
+       model bins than their references, resistor heads not counted. The loop sources reached X
+       and Y through li columns; the loop pfet halves were translated, not mirrored; the upper
+       half of cccii had no substrate tap.
+     - the schematic is not the drawn circuit
+     - The schematics give one instance a drawn finger; every copy takes its reference's finger
+       (VBP copies 0.75 um, VBN copies 0.5 um, l = 2); resistors are their drawn segments. Loop
+       halves mirrored with abutted dummies, the loop sources strapped in metal to X and Y, a
+       VSS tap ring around cccii's wells.
+     - ``make crossings`` records untrimmed f0 of schematic and extraction at tt and Rx of
+       cccii extracted with parasitics "rc" against "c" (crossings/sikquad_rc.toml), in
+       doc/crossings.md; the rc figure is on the pending list while it misses 1%.
+   * - R14
+     - THD at the trimmed code missed 1% at -40 C with passives low at processes and supplies
+       that CI did not run (worst 1.12%): cc_b's translinear loop in weak inversion.
+     - blocks thd at the worst corner
+     - The loop pairs in moderate inversion (l = 0.7 n, 0.35 p) on 1.11x the I0, Rx held
+       (attempts in doc/failures.md).
+     - ``make crossings`` sweeps THD at the trimmed code over every process, 1.71 and 1.89 V,
+       -40 and 85 C and passives low, typical and high (doc/crossings.md); its worst case,
+       sf_cold_lv_low, replaces ss_cold_rc_low as a corner of signoff/sikquad.toml (row
+       ``thd_corners``).
+   * - R15
+     - The signal-ground buffer drew 1.04 mA of 1.35 mA (the review's figure); the function needs
+       about 0.4 mA.
+     - power
+     - Not in this stage: supply current held at or under 1.34 mA (1.33 mA at tt, supply
+       bench).
+     - row ``idd``.
+   * - R16
+     - At ss_cold the buffer's sink gate sat behind 100 kOhm and 8 pF: supply current peaked at
+       2.66 mA and settled 13.5 us after the ramp.
+     - start-up current
+     - The gate resistor at 20 kOhm (vcm_amp xrb): settling 2.4 us at tt and at most 2.8 us over
+       the corners on the schematic.
+     - the ``startup`` bench prints ``idd_final_ma``, ``idd_peak_ma`` and ``idd_settle_us``; row
+       ``startup_idd`` of signoff/sikquad.toml (at most 5 us).
+   * - R17
+     - The wire-load estimates assumed 60 x 60 um conveyors and a 150 x 150 um trim mirror;
+       vcm_amp's inner nets carried none.
+     - rows judged on low wire loads
+     - Estimates from a floorplan of the drawn cells (ip/sikquad_core.spice) and of vcm_amp's
+       (ip/vcm_amp.spice).
+     - every bench.

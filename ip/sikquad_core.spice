@@ -20,11 +20,12 @@ xload OUT VCM VSS rload
 
 * WIRE LOAD ESTIMATES
 * Floorplan, one row from left to right: bias and vref_div (60 x 100 um, not drawn), the drawn
-* trim mirror (271 x 183 um), the drawn conveyors cc_in, cc_a, cc_b (100 x 101 um each, 10 um apart,
+* trim mirror (271 x 193 um), the drawn conveyors cc_in, cc_a, cc_b (102 x 104 um each, 10 um apart,
 * cc_a beside cc_b), cc_b's I0 line filter (its two 100 x 100 um MIMs stacked, 100 x 200 um) and
 * vcm_amp (120 x 160 um); the banks (250 x 500 um of MIM, bank 1 nearer) below the conveyors. The
 * trim mirror's outputs leave from the middle of its array. Signal lines are metal2/3 at
 * 0.15 fF/um (area and fringe to substrate, one neighbour); VCM is a 5 um metal3 strap at 0.2 fF/um.
+* Lengths are rounded to 10 um.
 cw_in IN VSS 30f $ wire load estimate: IN pin to cc_in X, 200 um
 cw_a A VSS 62f $ wire load estimate: cc_in Z, cc_a X 110 um on, bank 1 top plates 300 um below and across, 410 um
 cw_b B VSS 92f $ wire load estimate: cc_a Y and Z, cc_b X, bank 2 top plates past bank 1, 610 um
