@@ -314,4 +314,24 @@ against 1692 Ohm (+4.6%). The port links now hold under 11 Ohm; the rest sits be
 sources and their contact columns in the "rc" netlist (hundreds of Ohm a finger in Magic's reduced
 network), about 38 Ohm from X and 27 Ohm from Y to their sources. Half-width loop fingers, twice as
 many, took these only to 25 and 20 Ohm (extraction of a scratch copy), so finger width is no cure.
-Open: Rx with "rc" within 1% of "c".
+Closed by the next entry.
+
+## cccii layout: one contact a source column in rows that face down
+With the followers xm14 and xm22 drawn, rx_ohm of the conveyor bench read 1834.9 Ohm on the "rc"
+extraction against 1757.0 Ohm on "c" (+4.4%; `signoff sim crossings/sikquad_rc.toml conveyor
+--corner tt --samples 0` and `signoff sim signoff/sikquad.toml conveyor --corner tt --samples 0`, as
+in `make crossings`; the attempts below used scratch copies of the first with the layout path
+changed). Attempts:
+- Attempt 1, three licon columns in each loop source column (0.97 um wide): rc 1794.4 Ohm, +2.1%.
+- Attempt 2, four columns (1.31 um, cell 101 um wide): rc 1789.6, c 1757.0 Ohm, +1.9%. Returns fell
+  because Magic's unreduced network (flat.res.ext of the rc extraction) charged each source column
+  194 Ohm (n) or 594 Ohm (p), one licon and one mcon, divided by the columns, plus diffusion from
+  the gate edge to the contact's middle that grows with the column's width.
+- Cause: one licon and one mcon was all a S/D column got in every row that faces down (the upper
+  row of each pair, the loop wells among them, in both drawn cells). Drawing.cuts counted the
+  cuts of a box given top to bottom as negative and drew one. Fix: cuts orders its box's corners.
+  That alone: rc 1773.8, c 1757.0 Ohm, +0.96%, and alpha on "rc" 0.992 where it was 0.976.
+- Kept: the fix and two licon columns in each strapped (loop) source column, 0.63 um: rc 1772.2,
+  c 1757.0 Ohm, +0.87% (the two commands above on the drawn cells). Of the rest, 3 to 3.5 Ohm is the
+  four-track met2 bands from the loop rows to the spines; eight tracks would give about 0.77% at
+  104 x 110 um, not kept.
