@@ -850,15 +850,15 @@ def rows_of(kind, rail, names, dev, placed):
 # cccii's floorplan, top to bottom. A new device is placed by adding its name to a row list;
 # rows pair up across a shared channel, so a new list makes a new row.
 CCCII_VDD_ROWS = [["xm8", "xm23"],
-                  ["xm11", "xm30"],
-                  [("xm15", "xm19"), "xm17"],
+                  ["xm11", "xm30", "xm24"],
+                  [("xm15", "xm19"), "xm17", "xm25"],
                   ["xm20"]]
 CCCII_LOOP_P = ("xm3", "xm4")   # diode, copy
 CCCII_LOOP_N = ("xm1", "xm2")
 CCCII_FOLLOWERS_N = ("xm14", "xm22")   # nfet followers, body at source: wells beside the loop nfets'
 CCCII_VSS_ROWS = [["xm10", "xm13"],
                   [("xm5", "xm9"), "xm7", "xm12"],
-                  ["xm18", "xm21", "xm31", "xm16"],
+                  ["xm18", "xm21", "xm31", "xm16", "xm26"],
                   ["xr1", "xr2", "xr3"]]
 CCCII_MIMS = ["xc4", "xc2", "xc1"]
 
