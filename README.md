@@ -45,13 +45,19 @@ VCM ripple into IOUT above about 30 MHz.
 ## The conveyor
 
 Each conveyor (`ip/cccii.spice`) is the mixed translinear loop of the reference above, with two
-FVF mirrors copying the X current to Z. The mirrors have no input cascode: each shunt device's
-drain is the FVF input, and its V_DS is a resistor drop under a replica of its follower, so the
-shunt pairs keep 58 mV or more of V_DS - V_DSAT at rest and at both 50 uA peaks, at codes 32 and 63,
-over the corners and the crossings (`margins` bench). The pfet mirror's follower drain sits
-0.39 V below the shunt gate, a resistor level shift bypassed by a 2 pF MIM, because the pfet's V_SG
-at ff and 85 C is too small to hold both the shunt's V_SD and the follower's. The output cascodes
-take the followers' gates, so each copy's V_DS stays near its shunt's.
+FVF mirrors copying the X current to Z. The loop pairs run in moderate inversion (l = 0.7 um n,
+0.35 um p) on 1.11 times the I0 that a weak-inversion loop of the same Rx would take, which gives
+cc_b's loop the linear range for the 50 uA peak at the low codes that -40 C with passives low trims
+to. The loop copies' drains follow Y, not a rail: xm2's sits a resistor step above a follower of
+I0P, with a replica cancelling the top follower's V_SG, and xm4's a step above a follower of Y, so
+their V_DS does not move with the supply. Every current-mirror copy in the bias and the trim mirror
+sits at its diode's V_SD (low-voltage cascodes) and takes its reference's drawn finger. The mirrors
+have no input cascode: each shunt device's drain is the FVF input. The pfet mirror's follower drain
+sits 0.39 V below the shunt gate, a resistor level shift bypassed by a 2 pF MIM, because the pfet's
+V_SG at ff and 85 C is too small to hold both the shunt's V_SD and the follower's. The output
+cascodes take the followers' gates, so each copy's V_DS stays near its shunt's. The `margins`
+bench prints every device's V_DS - V_DSAT at rest and at both 50 uA peaks, at codes 32 and 63;
+doc/crossings.md records them at the crossings.
 
 ## Results
 
