@@ -418,3 +418,18 @@ fs to 0.77%; 80 um read 0.96%, 100 um 0.93% and 0.73%. Attempt 4, the p pairs at
 sf 0.87%; at 0.42: 1.02%; at 0.35: 0.84% (fs 0.75%).
 Kept: l = 0.7 (n) and 0.35 (p), I0 1.11x, the step at 100 um. The extracted sweep is in
 doc/crossings.md.
+
+## The bottom FVF's window at ff, 85 C (open)
+The bottom bias sets bottom_in = Y - V_GS(xm14) + I R. A fast nfet gives xm14 a small V_GS, so at
+ff_hot bottom_in sits high: `signoff sim signoff/sikquad.toml lpf margins trim --corner
+tt,fs_hot_lv,ff_hot,sf_cold_lv_low --samples 0 --schematic` read, at code 32 and the 50 uA peaks,
+the follower xm7 at -56 mV of V_DS - V_DSAT, the output cascode xm10 at -26 mV and xm4 at 26 mV,
+with the shunt xm5 at 242 mV; at fs_hot_lv the split is even (xm4 62, xm5 60 mV) and xm5 reads
+21 mV at code 63. The same run read stop_db 41.3 dB and f0_trim_lo -0.66% at ff_hot, and the thd
+bench of make crossings 0.56% at ff, 1.71 V, 85 C, passives low. The old rail-referenced bias
+(bottom_in = I R) gave xm7 80 mV there, but moved xm4's V_DS with the supply (R11).
+Attempt 1, xm14 at w = 0.5, l = 4 (a higher V_GS that varies less with the n corner): the same
+margins command read xm4 256 to 403 mV and xm5 -7 to -208 mV over the corners with xr1 unchanged;
+the spread of xm4's share over the corners fell only from 164 to 147 mV, so no length of xr1
+holds both. Not kept. Open: a bottom reference that follows the shunt's V_GS and still holds xm4's
+V_DS against Y.
