@@ -433,3 +433,13 @@ margins command read xm4 256 to 403 mV and xm5 -7 to -208 mV over the corners wi
 the spread of xm4's share over the corners fell only from 164 to 147 mV, so no length of xr1
 holds both. Not kept. Open: a bottom reference that follows the shunt's V_GS and still holds xm4's
 V_DS against Y.
+
+## Start-up 5.26 us at sf_cold_lv_low: the bit lines' pass switches
+Cause: make crossings read row startup at settle_us 5.26 us at sf, 1.71 V, -40 C, passives low
+(at most 5 us; 4.60 us on the schematic, `signoff sim signoff/sikquad.toml startup --corner
+sf_cold_lv_low --samples 0 --schematic`). A probe of the same deck showed P1 and I0 creeping up
+with a 1.1 us time constant while gate_pf had settled: each bit's gate line reaches its units
+through xpassp (w = 1, l = 2), and bit 5's line carries 96 unit gates (about 14 pF). Faster
+cascode biases (out_bias and vpc at 3x current) and quarter-value bus and VBP/VBN filter
+resistors changed nothing (4.54 to 4.62 us). Fix: xpassp at w = 4: the same command read 0.95 us
+at sf_cold_lv_low and 1.41 us at ss_cold.
