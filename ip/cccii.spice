@@ -23,7 +23,7 @@ xm2a top_in I0P X X sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.7 ad=1.015 as=1.015 pd
 xm2b top_in I0P X X sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.7 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ finger of xm2
 xm2c top_in I0P X X sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.7 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ finger of xm2
 xm2d top_in I0P X X sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.7 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ finger of xm2
-xm3a I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ p diode, W/L 6x the n side's for near-equal gm; four fingers a Y well
+xm3a I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ p diode, W/L 6x the n side's; l = 0.35 gave the least HD2 at sf, -40 C (doc/failures.md); four fingers a Y well
 xm3b I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
 xm3c I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
 xm3d I0N I0N Y Y sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ finger of xm3
@@ -194,8 +194,8 @@ xm31c top_shift VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.
 * top_in = top_follow + V_SG(xm17) = top_hi + V_SG(xm17) - V_SG(xm25) = top_hi, and
 * top_hi = top_rep + I R = I0P - V_GS(xm22) + I R: V_DS of xm2 is V_GS(xm1) - V_GS(xm22) + I R,
 * set against Y through the n diode's gate, not VDD, and free of the followers' V_SG, which
-* falls 0.2 V from -40 to 85 C. I R is a VBN-like current in a res_high_po, so it holds over
-* temperature as gm R_B does.
+* falls with temperature. I is a VBP copy less a VBN copy, both set by R_B, so I R follows
+* R over R_B rather than a threshold.
 xm24a top_hi VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ 3.75 uA into the shift and the replica: 6 VBP unit fingers
 xm24b top_hi VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm24
 xm24c top_hi VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xm24

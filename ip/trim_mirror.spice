@@ -165,37 +165,37 @@ xrfp gate_p gate_pf VSS sky130_fd_pr__res_high_po w=0.35 l=5.1 $ 5 kOhm
 * an off bit ties its p line to VDD and its n line to VSS
 xinvp0 bit_b0 T0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit inverter
 xinvn0 bit_b0 T0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit inverter
-xpassp0 gate_p0 bit_b0 gate_pf VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for low leakage into the bus, wide: bit 5 drives 14 pF of unit gates
+xpassp0 gate_p0 bit_b0 gate_pf VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for low leakage into the bus; w = 4 on every bit, for bit 5's line of 96 unit gates (about 14 pF) at start-up
 xoffp0 gate_p0 T0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long for low leakage
 xpassn0 gate_n0 T0 gate_nf VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ n line switch
 xoffn0 gate_n0 bit_b0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ n line off
 xinvp1 bit_b1 T1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit inverter
 xinvn1 bit_b1 T1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit inverter
-xpassp1 gate_p1 bit_b1 gate_pf VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for low leakage into the bus, wide: bit 5 drives 14 pF of unit gates
+xpassp1 gate_p1 bit_b1 gate_pf VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for low leakage into the bus; w = 4 on every bit, for bit 5's line of 96 unit gates (about 14 pF) at start-up
 xoffp1 gate_p1 T1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long for low leakage
 xpassn1 gate_n1 T1 gate_nf VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ n line switch
 xoffn1 gate_n1 bit_b1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ n line off
 xinvp2 bit_b2 T2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit inverter
 xinvn2 bit_b2 T2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit inverter
-xpassp2 gate_p2 bit_b2 gate_pf VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for low leakage into the bus, wide: bit 5 drives 14 pF of unit gates
+xpassp2 gate_p2 bit_b2 gate_pf VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for low leakage into the bus; w = 4 on every bit, for bit 5's line of 96 unit gates (about 14 pF) at start-up
 xoffp2 gate_p2 T2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long for low leakage
 xpassn2 gate_n2 T2 gate_nf VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ n line switch
 xoffn2 gate_n2 bit_b2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ n line off
 xinvp3 bit_b3 T3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit inverter
 xinvn3 bit_b3 T3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit inverter
-xpassp3 gate_p3 bit_b3 gate_pf VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for low leakage into the bus, wide: bit 5 drives 14 pF of unit gates
+xpassp3 gate_p3 bit_b3 gate_pf VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for low leakage into the bus; w = 4 on every bit, for bit 5's line of 96 unit gates (about 14 pF) at start-up
 xoffp3 gate_p3 T3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long for low leakage
 xpassn3 gate_n3 T3 gate_nf VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ n line switch
 xoffn3 gate_n3 bit_b3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ n line off
 xinvp4 bit_b4 T4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit inverter
 xinvn4 bit_b4 T4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit inverter
-xpassp4 gate_p4 bit_b4 gate_pf VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for low leakage into the bus, wide: bit 5 drives 14 pF of unit gates
+xpassp4 gate_p4 bit_b4 gate_pf VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for low leakage into the bus; w = 4 on every bit, for bit 5's line of 96 unit gates (about 14 pF) at start-up
 xoffp4 gate_p4 T4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long for low leakage
 xpassn4 gate_n4 T4 gate_nf VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ n line switch
 xoffn4 gate_n4 bit_b4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ n line off
 xinvp5 bit_b5 T5 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit inverter
 xinvn5 bit_b5 T5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit inverter
-xpassp5 gate_p5 bit_b5 gate_pf VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for low leakage into the bus, wide: bit 5 drives 14 pF of unit gates
+xpassp5 gate_p5 bit_b5 gate_pf VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for low leakage into the bus; w = 4 on every bit, for bit 5's line of 96 unit gates (about 14 pF) at start-up
 xoffp5 gate_p5 T5 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long for low leakage
 xpassn5 gate_n5 T5 gate_nf VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ n line switch
 xoffn5 gate_n5 bit_b5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ n line off

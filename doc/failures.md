@@ -440,6 +440,6 @@ Cause: make crossings read row startup at settle_us 5.26 us at sf, 1.71 V, -40 C
 sf_cold_lv_low --samples 0 --schematic`). A probe of the same deck showed P1 and I0 creeping up
 with a 1.1 us time constant while gate_pf had settled: each bit's gate line reaches its units
 through xpassp (w = 1, l = 2), and bit 5's line carries 96 unit gates (about 14 pF). Faster
-cascode biases (out_bias and vpc at 3x current) and quarter-value bus and VBP/VBN filter
-resistors changed nothing (4.54 to 4.62 us). Fix: xpassp at w = 4: the same command read 0.95 us
+cascode biases (out_bias and vpc at 3x current), the P bus filter at 1 kOhm in place of 5 kOhm,
+and the VBP and VBN filters at half their resistance changed nothing (4.54 to 4.62 us). Fix: xpassp at w = 4: the same command read 0.95 us
 at sf_cold_lv_low and 1.41 us at ss_cold.
