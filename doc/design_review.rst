@@ -169,7 +169,9 @@ run that covers it are listed below.
        xm2's from I0P through an nfet follower and a resistor step, with a replica cancelling the
        top follower's V_SG; xm4's from Y through an nfet follower (doc/failures.md). The conveyor
        bench at tt on the schematic reads Rx 1703.2, 1695.3 and 1690.7 Ohm at 1.71, 1.80 and
-       1.89 V.
+       1.89 V. The feed cascode drains into the N reference diode alone, its copy's cascode
+       gate coming from a replica (it was in triode at fs, 1.71 V: f0_supply -1.87%); the
+       trim_supply bench at fs_hot_lv on the extraction then reads -0.74 to +0.27%.
      - row ``f0_supply`` of signoff/sikquad.toml (command bench ``trim_supply``: the code
        trimmed at 1.80 V, f0 at 1.71 and 1.89 V, both ranges, every corner at 27 C, within
        1.5%); the ``conveyor`` bench prints ``rx_ohm_1v71``, ``rx_ohm_1v80``, ``rx_ohm_1v89``.
@@ -179,8 +181,9 @@ run that covers it are listed below.
      - yield
      - R11's cascodes; the loop in moderate inversion (R14) and the top bias free of the
        followers' V_SG. The trim bench at tt on the schematic reads f0_temp -0.15 to +1.80%.
-     - row ``f0_temp_3sigma`` of signoff/sikquad.toml (30 samples at tt, statistic 3sigma,
-       within 8%).
+     - rows ``f0_temp_{lo,hi}_{cold,hot}_3sigma`` (statistic 3sigma, within 8%) and
+       ``f0_temp_{lo,hi}_{cold,hot}_mean`` (statistic mean, within 3%) of signoff/sikquad.toml,
+       30 samples at tt, one figure a range and temperature.
    * - R13
      - Untrimmed f0 fell 5.9% from schematic to extraction: copies drawn in fingers of other
        model bins than their references, resistor heads not counted. The loop sources reached X

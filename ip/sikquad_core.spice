@@ -20,7 +20,7 @@ xload OUT VCM VSS rload
 
 * WIRE LOAD ESTIMATES
 * Floorplan, one row from left to right: bias and vref_div (60 x 100 um, not drawn), the drawn
-* trim mirror (271 x 193 um), the drawn conveyors cc_in, cc_a, cc_b (102 x 104 um each, 10 um apart,
+* trim mirror (271 x 198 um), the drawn conveyors cc_in, cc_a, cc_b (102 x 104 um each, 10 um apart,
 * cc_a beside cc_b), cc_b's I0 line filter (its two 100 x 100 um MIMs stacked, 100 x 200 um) and
 * vcm_amp (120 x 160 um); the banks (250 x 500 um of MIM, bank 1 nearer) below the conveyors. The
 * trim mirror's outputs leave from the middle of its array. Signal lines are metal2/3 at

@@ -25,31 +25,29 @@ xfeed2h feed_d VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0
 xfeed2i feed_d VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xfeed2
 xfeed2j feed_d VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xfeed2
 * a cascode holds the copies at the V_SD of xm8 in bias (0.24 V at tt, 0.17 V at ss_cold),
-* where gate_cn, fixed above VSS, left it to follow VDD
-xfcasa gate_cn feed_bias feed_d VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ feed cascode, 96 um in the P unit's finger; l = 1 for low DIBL
-xfcasb gate_cn feed_bias feed_d VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger of xfcas
-xfcasc gate_cn feed_bias feed_d VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger of xfcas
-xfcasd gate_cn feed_bias feed_d VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger of xfcas
-xfcase gate_cn feed_bias feed_d VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger of xfcas
-xfcasf gate_cn feed_bias feed_d VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger of xfcas
-xfcasg gate_cn feed_bias feed_d VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger of xfcas
-xfcash gate_cn feed_bias feed_d VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger of xfcas
-xfcasi gate_cn feed_bias feed_d VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger of xfcas
-xfcasj gate_cn feed_bias feed_d VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger of xfcas
-xfcask gate_cn feed_bias feed_d VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger of xfcas
-xfcasl gate_cn feed_bias feed_d VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger of xfcas
+* where a drain fixed above VSS would leave it to follow VDD
+xfcasa gate_n feed_bias feed_d VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ feed cascode, 96 um in the P unit's finger; l = 1 for low DIBL
+xfcasb gate_n feed_bias feed_d VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger of xfcas
+xfcasc gate_n feed_bias feed_d VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger of xfcas
+xfcasd gate_n feed_bias feed_d VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger of xfcas
+xfcase gate_n feed_bias feed_d VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger of xfcas
+xfcasf gate_n feed_bias feed_d VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger of xfcas
+xfcasg gate_n feed_bias feed_d VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger of xfcas
+xfcash gate_n feed_bias feed_d VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger of xfcas
+xfcasi gate_n feed_bias feed_d VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger of xfcas
+xfcasj gate_n feed_bias feed_d VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger of xfcas
+xfcask gate_n feed_bias feed_d VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger of xfcas
+xfcasl gate_n feed_bias feed_d VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger of xfcas
 xfb feed_bias feed_bias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xpb in bias
 xfbn feed_bias VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode bias 1 uA
-xcasra gate_cn gate_cn gate_n VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half the density of xcasc, wide for the feed cascode's headroom
-xcasrb gate_cn gate_cn gate_n VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger of xcasr
-xcasrc gate_cn gate_cn gate_n VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger of xcasr
-xcasrd gate_cn gate_cn gate_n VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger of xcasr
-xcasre gate_cn gate_cn gate_n VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger of xcasr
-xcasrf gate_cn gate_cn gate_n VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger of xcasr
-xcasrg gate_cn gate_cn gate_n VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger of xcasr
-xcasrh gate_cn gate_cn gate_n VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger of xcasr
-xcasri gate_cn gate_cn gate_n VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger of xcasr
-xcasrj gate_cn gate_cn gate_n VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger of xcasr
+* gate_cn for the copy's cascode xcasc comes from a replica of the reference diode and xcasr at
+* their densities, so the feed cascode drains into gate_n: stacked on xcasr (0.6 V with its
+* body effect) it left the feed 0.34 V from VDD at fs, 1.71 V, and the feed fell 1.7%
+xreppa gate_cn VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ VBP copy, 2 of its 8 fingers: 1.25 uA, a tenth of the feed
+xreppb gate_cn VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ finger of xrepp
+xcasr gate_cn gate_cn rep_n VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one finger at 1.25 uA: half the density of xcasc, copy's V_DS near the N pins
+xrep2 rep_n rep_n VSS trim_mirror_n2 $ replica diode, 3 units at the reference's 0.39 uA a unit
+xrep1 rep_n rep_n VSS trim_mirror_n1 $ third unit of the replica
 xnref32 gate_n gate_n VSS trim_mirror_n32 $ reference diode, 32 units
 
 * P REFERENCE

@@ -178,7 +178,7 @@ SET_PARAMETERS = [
     ("ry_dc_kohm", "Ry below the doublet (kOhm)"),
     ("ry_kohm", "Ry above the doublet (kOhm)"),
     ("cy_pf", "Cy (pF)"),
-    ("rz_kohm", "Rz (kOhm)"),
+    ("gz_us", "Gz (uS)"),
     ("cz_pf", "Cz (pF)"),
     ("doublet_mhz", "doublet (MHz)"),
     ("r_zx", "Zx share below the doublet"),

@@ -7,7 +7,7 @@ against VCM, s = j 2 pi f):
 
     i_y = (1/Ry + s Cy) v_y
     v_x = beta(s) v_y + Zx(s) i_x
-    i_z = alpha(s) i_x + (1/Rz + s Cz) v_z
+    i_z = alpha(s) i_x + (Gz + s Cz) v_z
 
     alpha(s) = alpha0 / (1 + s / wa) D_alpha(s),  beta(s) = beta0 / (1 + s / wb) D_beta(s)
     Zx(s) = (Rx + s Lx) D_zx(s),   D(s) = (r + s / wd) / (1 + s / wd)
@@ -76,7 +76,8 @@ class Conveyor:
     fb: float          # Hz, pole of beta
     ry: float          # Ohm, above the doublet
     cy: float          # F
-    rz: float          # Ohm
+    gz: float          # S, Z output conductance at f0; a cascode's phase can make it
+                       # slightly negative well above the band, so it keeps its sign
     cz: float          # F
     fd: float = 1e30   # Hz, pole of the doublet of the top mirror's level shift
     r_zx: float = 1.0  # DC share of each term against its value above the doublet
@@ -109,7 +110,7 @@ class Conveyor:
         return 1 / self.ry_dc + (1 / self.ry - 1 / self.ry_dc) * x / (1 + x) + s * self.cy
 
     def yz(self, s):
-        return 1 / self.rz + s * self.cz
+        return self.gz + s * self.cz
 
     def en2(self, f):
         return self.en_white * (1 + self.en_corner / f)
@@ -296,6 +297,12 @@ def port_rc(freq, admittance, band):
     return 1 / conductance, float(np.mean(y.imag / (2 * math.pi * f)))
 
 
+def port_gc(freq, admittance, band):
+    """G and C of admittance = G + s C, G of either sign."""
+    f, y = _points(freq, admittance, band)
+    return float(np.mean(y.real)), float(np.mean(y.imag / (2 * math.pi * f)))
+
+
 def capacitance(freq, admittance, band):
     """C of admittance = s C, the mean of Im / w over band."""
     f, y = _points(freq, admittance, band)
@@ -364,11 +371,11 @@ def _fit_range(freq, ports, f0, fd):
     g_dc, g_hf = np.linalg.solve([[1 - step_low.real, step_low.real], [1 - step.real, step.real]],
                                  [y_low.real, y0.real])
     cy = (y0.imag - (g_hf - g_dc) * step.imag) / (2 * math.pi * f0)
-    rz, cz = port_rc(freq, ports["yz"], (f0, f0))
+    gz, cz = port_gc(freq, ports["yz"], (f0, f0))
     if min(rx, alpha0, beta0, g_dc, g_hf) <= 0:
         raise measure.MeasureError(f"a port term is not positive at {f0:.3g} Hz")
     return Conveyor(rx=rx, lx=lx, alpha0=alpha0, fa=fa, beta0=beta0, fb=fb, ry=1 / g_hf, cy=cy,
-                    rz=rz, cz=cz, fd=fd, r_zx=share, r_alpha=r_alpha, r_beta=r_beta, ry_dc=1 / g_dc)
+                    gz=gz, cz=cz, fd=fd, r_zx=share, r_alpha=r_alpha, r_beta=r_beta, ry_dc=1 / g_dc)
 
 
 TERMS = ("zx", "alpha", "beta", "yy")
@@ -603,7 +610,7 @@ def _print_sets(pairs, suffix):
             print(f"ry_kohm_{tag} = {cc.ry / 1e3:.2f}")
             print(f"ry_dc_kohm_{tag} = {cc.ry_dc / 1e3:.2f}")
             print(f"cy_pf_{tag} = {cc.cy * 1e12:.4f}")
-            print(f"rz_kohm_{tag} = {cc.rz / 1e3:.1f}")
+            print(f"gz_us_{tag} = {cc.gz * 1e6:.4f}")
             print(f"cz_pf_{tag} = {cc.cz * 1e12:.4f}")
             print(f"doublet_mhz_{tag} = {cc.fd / 1e6:.3f}")
             print(f"r_zx_{tag} = {cc.r_zx:.5f}")

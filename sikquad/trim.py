@@ -117,7 +117,11 @@ def main():
         for temp in (-40.0, 85.0):
             for high, target in ((False, F0_LOW), (True, F0_HIGH)):
                 f0, q = _pole_pair(setup, f"{'hi' if high else 'lo'}_{temp:+.0f}", result.code, high, temp)
-                print(f"f0_temp_err_pct = {error_pct(f0, target):.4f}")
+                err = error_pct(f0, target)
+                # once under the common name (every case judged) and once under the case's own,
+                # one value a sample, for the statistics over mismatch samples
+                print(f"f0_temp_err_pct = {err:.4f}")
+                print(f"f0_temp_{'hi' if high else 'lo'}_{'cold' if temp < 0 else 'hot'}_pct = {err:.4f}")
                 qs.append(q)
         for q in qs:
             print(f"q = {q:.4f}")

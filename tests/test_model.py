@@ -15,7 +15,7 @@ OPEN = 1e30
 
 def ideal(alpha0=1.0, beta0=1.0, **terms):
     terms = {"rx": R, **terms}
-    return model.Conveyor(lx=0.0, alpha0=alpha0, fa=OPEN, beta0=beta0, fb=OPEN, ry=OPEN, cy=0.0, rz=OPEN,
+    return model.Conveyor(lx=0.0, alpha0=alpha0, fa=OPEN, beta0=beta0, fb=OPEN, ry=OPEN, cy=0.0, gz=0.0,
                           cz=0.0, **terms)
 
 
@@ -150,6 +150,15 @@ def test_port_rc_and_capacitance():
         model.capacitance(F, y, (1.0e6, 1.01e6))
 
 
+def test_port_gc_keeps_the_sign():
+    for g in (4e-6, -1.2e-7):
+        got_g, got_c = model.port_gc(F, g + S * 0.2e-12, (8e6, 16e6))
+        assert got_g == pytest.approx(g, rel=1e-6)
+        assert got_c == pytest.approx(0.2e-12, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        model.port_gc(F, 1e-6 + S * 0.2e-12, (1.0e6, 1.01e6))
+
+
 def test_rx_exponent_in_both_orders_and_garbled():
     rx16, rx48 = 2462.0, 1458.0
     m = model.rx_exponent(rx16, rx48)
@@ -178,7 +187,7 @@ def synthetic_ports(conveyor):
 
 def test_fit_conveyor_recovers_a_conveyor_of_its_own_form():
     true = model.Conveyor(rx=1800.0, lx=120e-9, alpha0=0.995, fa=68e6, beta0=0.93, fb=95e6,
-                          ry=90e3, cy=0.95e-12, rz=3e6, cz=0.15e-12, fd=1.2e6, r_zx=1.006,
+                          ry=90e3, cy=0.95e-12, gz=1 / 3e6, cz=0.15e-12, fd=1.2e6, r_zx=1.006,
                           r_alpha=0.997, r_beta=1.008, ry_dc=266e3)
     ports = synthetic_ports(true)
     low, high = model.fit_conveyor(F, ports, doublets=np.geomspace(0.6e6, 2.4e6, 9))

@@ -443,3 +443,26 @@ through xpassp (w = 1, l = 2), and bit 5's line carries 96 unit gates (about 14 
 cascode biases (out_bias and vpc at 3x current), the P bus filter at 1 kOhm in place of 5 kOhm,
 and the VBP and VBN filters at half their resistance changed nothing (4.54 to 4.62 us). Fix: xpassp at w = 4: the same command read 0.95 us
 at sf_cold_lv_low and 1.41 us at ss_cold.
+
+## f0_supply -1.87% at fs, 27 C: the feed cascode on the reference's cascode diode
+Cause: the whole run read row f0_supply at -1.87% (high range) and -1.49% (low) at fs_hot_lv,
+1.71 V against 1.80 V, 27 C (`signoff sim signoff/sikquad.toml trim_supply --corner fs_hot_lv`
+gives the same figures). An operating point of the conveyor rig at code 25, fs, 27 C, at 1.80 and
+1.71 V, showed the feed cascode xfcas (V_SD - V_DSAT 33 mV at 1.80 V, -45 mV at 1.71 V) and the
+feed copies (9 and -11 mV) in triode, and the feed 1.7% lower: xfcas drained into gate_cn, the
+top of the reference diode and its cascode diode xcasr, 1.37 V above VSS (xcasr's V_GS was 0.6 V
+with its source 0.77 V above the substrate), which left 0.34 V for the feed and its cascode.
+Fix: xfcas drains into gate_n, the reference diode alone (0.77 V); gate_cn, the gate of the
+copy's cascode xcasc, comes from a replica of its own, 2 VBP fingers (1.25 uA) into one finger
+of xcasr and 3 units, at the densities of the old stack. The same operating point then read the
+feed 0.16% lower at 1.71 V, and `signoff sim signoff/sikquad.toml trim_supply --corner fs_hot_lv
+--schematic` read f0_supply -0.59 to +0.30%. What is left at fs is the P output cascodes xpc1 to
+xpc3 (V_SD - V_DSAT 46 mV at 1.80 V, 5 mV at 1.71 V: P1 follows VDD/2 through the conveyor's
+diode), 0.5% of current.
+
+## Model: the Z port's conductance negative at 13.5 MHz
+Cause: the model bench failed at ff_hot ('no doublet frequency gives positive port terms'): at
+code 48 the high range's f0 is 13.5 MHz there, and the conveyor bench's Z port read -0.12 uS of
+conductance at that frequency (the output cascodes' phase), which the fit refused as an output
+resistance. Fix: the model keeps Gz, the Z conductance, with its sign (Y_z = Gz + s Cz), and the
+code-to-code step follows it linearly; the fit at ff_hot then converges.
