@@ -18,9 +18,13 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration, whole; the drawn cells are drawn first
+# Every configuration, whole, the three side by side (each in build/signoff/NAME, each log printed
+# whole when it ends); the drawn cells are drawn first
 signoff: layout
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	$(MAKE) --no-print-directory -k -j 3 -O $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
+
+signoff-%:
+	signoff run signoff/$*.toml
 
 clean:
 	rm -rf build

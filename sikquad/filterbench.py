@@ -39,7 +39,7 @@ def bit_levels(code):
     return [(code >> bit) & 1 for bit in (5, 4, 3, 2, 1, 0)]
 
 
-def _deck(setup, code, high_range, temp, stimulus, control):
+def _deck(setup, code, high_range, temp, stimulus, control, check_op=True):
     # Bits and RANGE are driven by DC sources at a rail so that every deck of one sample has the
     # same devices in the same order: the mismatch draw then repeats from deck to deck.
     bits = bit_levels(code)
@@ -68,9 +68,7 @@ def _deck(setup, code, high_range, temp, stimulus, control):
         "vmeas IOUT OUT 0",
         "xadc OUT VCM adc_capacitor",
         ".control",
-        "op",
-        "let idd_op = -i(vdd)",
-        'echo "idd_op = $&idd_op"',
+        *(["op", "let idd_op = -i(vdd)", 'echo "idd_op = $&idd_op"'] if check_op else []),
         *control,
         ".endc",
         ".end",
@@ -79,18 +77,83 @@ def _deck(setup, code, high_range, temp, stimulus, control):
     return "\n".join(lines)
 
 
+@dataclasses.dataclass(frozen=True)
+class Case:
+    """One state of the filter for an AC run: trim code, range, temperature and supply (None: the
+    corner's)."""
+    tag: str
+    code: int
+    high_range: bool
+    temp: float
+    vdd: float = None
+
+
+CASE_MARK = "case = "
+
+
+def _case_control(case, vdd, start, stop, per_decade):
+    """The control lines that set a case's sources and temperature, check its operating point and
+    write its AC response to TAG.txt."""
+    lines = [f'echo "{CASE_MARK}{case.tag}"', f"alter vdd dc = {vdd}",
+             f"alter vrange dc = {vdd if case.high_range else 0}"]
+    for name, level in zip(("T5", "T4", "T3", "T2", "T1", "T0"), bit_levels(case.code)):
+        lines.append(f"alter v{name.lower()} dc = {vdd if level else 0}")
+    lines += [
+        f"option temp = {case.temp}",
+        "op",
+        "let idd_op = -i(vdd)",
+        'echo "idd_op = $&idd_op"',
+        f"ac dec {per_decade} {start} {stop}",
+        f"wrdata {case.tag}.txt real(i(vmeas)) imag(i(vmeas))",
+    ]
+    return lines
+
+
+def split_cases(output, tags):
+    """ngspice's output of a batched deck cut at each case's mark: {tag: its part}. A mark missing,
+    repeated or out of order fails."""
+    parts, current = {}, None
+    for line in output.splitlines():
+        if line.startswith(CASE_MARK):
+            current = line[len(CASE_MARK):].strip()
+            if current in parts:
+                raise spice.SpiceError(f"case {current} ran twice")
+            parts[current] = []
+        elif current is not None:
+            parts[current].append(line)
+    if list(parts) != list(tags):
+        raise spice.SpiceError(f"cases ran as {list(parts)}, expected {list(tags)}")
+    return {tag: "\n".join(lines) for tag, lines in parts.items()}
+
+
+def ac_responses(setup, cases, name=None, start=1e4, stop=3e8, per_decade=40):
+    """I_out / I_in of the whole filter in each case, all in one ngspice run (the models are read
+    once): {tag: (frequency, complex gain)}. Every case sets every source and the temperature
+    itself and is checked for its temperature and a started bias."""
+    cases = list(cases)
+    tags = [c.tag for c in cases]
+    if not cases or len(set(tags)) != len(tags):
+        raise spice.SpiceError(f"cases must be given, each tag once: {tags}")
+    control = []
+    for case in cases:
+        control += _case_control(case, setup.vdd if case.vdd is None else case.vdd, start, stop, per_decade)
+    first = cases[0]
+    deck = _deck(dataclasses.replace(setup, vdd=setup.vdd if first.vdd is None else first.vdd),
+                 first.code, first.high_range, first.temp, "iin VCM IN dc 0 ac 1", control,
+                 check_op=False)
+    output = spice.run(deck, setup.workdir, name or "_".join(tags))
+    responses = {}
+    for case, part in zip(cases, split_cases(output, tags).values()):
+        _check_temperature(part, case.temp, case.tag)
+        _check_operating_point(part, case.tag)
+        freq, (gain,) = spice.complex_columns(spice.read_table(setup.workdir / f"{case.tag}.txt", 4), 1)
+        responses[case.tag] = (freq, gain)
+    return responses
+
+
 def ac_response(setup, tag, code, high_range, temp, start=1e4, stop=3e8, per_decade=40):
     """I_out / I_in of the whole filter: frequency and complex gain."""
-    control = [
-        f"ac dec {per_decade} {start} {stop}",
-        f"wrdata {tag}.txt real(i(vmeas)) imag(i(vmeas))",
-    ]
-    deck = _deck(setup, code, high_range, temp, "iin VCM IN dc 0 ac 1", control)
-    output = spice.run(deck, setup.workdir, tag)
-    _check_temperature(output, temp, tag)
-    _check_operating_point(output, tag)
-    freq, (gain,) = spice.complex_columns(spice.read_table(setup.workdir / f"{tag}.txt", 4), 1)
-    return freq, gain
+    return ac_responses(setup, [Case(tag, code, high_range, temp)], tag, start, stop, per_decade)[tag]
 
 
 def sine_response(setup, tag, code, high_range, temp, amplitude=SIGNAL_PEAK,

@@ -12,7 +12,7 @@ import sys
 import numpy as np
 
 from . import filterbench, measure, spice, trim
-from .design import CODES, THD_FREQUENCY, TRIM_TEMPERATURE
+from .design import CODES, THD_FREQUENCY
 
 MEASURED_PERIODS = 3
 LARGEST_AMPLITUDE_UA = 200
@@ -83,13 +83,9 @@ def main(argv=None):
     try:
         setup = filterbench.Setup.from_environment()
 
-        def low_f0(code):
-            freq, gain = filterbench.ac_response(setup, f"lo_c{code}", code, False, TRIM_TEMPERATURE)
-            return measure.pole_pair(freq, gain)[0]
-
         # trimmed at 27 C as in production, then run at the corner's temperature
         if arguments.code is None:
-            code = trim.production_trim(low_f0).code
+            code = trim.production_trim(trim.LowRange(setup)).code
         else:
             code = arguments.code
         print(f"code = {code}")

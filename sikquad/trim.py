@@ -95,34 +95,64 @@ def _pole_pair(setup, tag, code, high_range, temp):
     return f0, q
 
 
+def pole_pairs(setup, cases, name):
+    """f0 and Q of each case, all cases in one ngspice run: {tag: (f0, q)}."""
+    responses = filterbench.ac_responses(setup, cases, name)
+    return {tag: measure.pole_pair(freq, gain)[:2] for tag, (freq, gain) in responses.items()}
+
+
+class LowRange:
+    """f0 and Q of the low range at the trim temperature by code, for production_trim: the two
+    trim codes in one ngspice run, and a code asked for later with both its neighbours in one
+    run (the trim then asks for one of them), so that the models are read twice, not four times."""
+
+    def __init__(self, setup, temp=TRIM_TEMPERATURE):
+        self.setup, self.temp = setup, temp
+        self.measured = {}
+
+    def __call__(self, code):
+        if code not in self.measured:
+            if not self.measured and code in TRIM_CODES:
+                batch = list(TRIM_CODES)
+            else:
+                batch = [c for c in (code - 1, code, code + 1) if c in CODES and c not in self.measured]
+            cases = [filterbench.Case(f"lo_c{c}", c, False, self.temp) for c in batch]
+            found = pole_pairs(self.setup, cases, f"lo_c{batch[0]}_to_c{batch[-1]}")
+            self.measured.update({c: found[f"lo_c{c}"] for c in batch})
+        return self.measured[code][0]
+
+    def q(self, code):
+        return self.measured[code][1]
+
+
 def main():
     try:
         setup = filterbench.Setup.from_environment()
-        low_range = {}
-
-        def low_f0(code):
-            low_range[code] = _pole_pair(setup, f"lo_c{code}", code, False, TRIM_TEMPERATURE)
-            return low_range[code][0]
-
-        result = production_trim(low_f0)
+        low_range = LowRange(setup)
+        result = production_trim(low_range)
         print(f"exponent_n = {result.exponent:.4f}")
         for code, f0 in sorted(result.measured.items()):
             print(f"f0_at_code_{code}_mhz = {f0 / 1e6:.5f}")
         print(f"code = {result.code}")
         print(f"f0_lo_err_pct = {error_pct(result.f0, F0_LOW):.4f}")
-        q_lo = low_range[result.code][1]
-        f0_hi, q_hi = _pole_pair(setup, "hi_27", result.code, True, TRIM_TEMPERATURE)
+        q_lo = low_range.q(result.code)
+        # the high range at 27 C and both ranges at -40 and 85 C at the code, in one run
+        temps = [(f"{'hi' if high else 'lo'}_{temp:+.0f}", high, temp, target)
+                 for temp in (-40.0, 85.0) for high, target in ((False, F0_LOW), (True, F0_HIGH))]
+        cases = [filterbench.Case("hi_27", result.code, True, TRIM_TEMPERATURE)]
+        cases += [filterbench.Case(tag, result.code, high, temp) for tag, high, temp, _ in temps]
+        found = pole_pairs(setup, cases, "at_code")
+        f0_hi, q_hi = found["hi_27"]
         print(f"f0_hi_err_pct = {error_pct(f0_hi, F0_HIGH):.4f}")
         qs = [q_lo, q_hi]
-        for temp in (-40.0, 85.0):
-            for high, target in ((False, F0_LOW), (True, F0_HIGH)):
-                f0, q = _pole_pair(setup, f"{'hi' if high else 'lo'}_{temp:+.0f}", result.code, high, temp)
-                err = error_pct(f0, target)
-                # once under the common name (every case judged) and once under the case's own,
-                # one value a sample, for the statistics over mismatch samples
-                print(f"f0_temp_err_pct = {err:.4f}")
-                print(f"f0_temp_{'hi' if high else 'lo'}_{'cold' if temp < 0 else 'hot'}_pct = {err:.4f}")
-                qs.append(q)
+        for tag, high, temp, target in temps:
+            f0, q = found[tag]
+            err = error_pct(f0, target)
+            # once under the common name (every case judged) and once under the case's own,
+            # one value a sample, for the statistics over mismatch samples
+            print(f"f0_temp_err_pct = {err:.4f}")
+            print(f"f0_temp_{'hi' if high else 'lo'}_{'cold' if temp < 0 else 'hot'}_pct = {err:.4f}")
+            qs.append(q)
         for q in qs:
             print(f"q = {q:.4f}")
     except (TrimError, measure.MeasureError, spice.SpiceError) as error:

@@ -35,18 +35,19 @@ def main():
         setup = filterbench.Setup.from_environment()
         at = {vdd: dataclasses.replace(setup, vdd=vdd) for vdd in (TRIM_SUPPLY, *SUPPLY_ENDS)}
 
-        def low_f0(code):
-            return trim._pole_pair(at[TRIM_SUPPLY], f"lo_c{code}", code, False, setup.temp)[0]
-
-        result = trim.production_trim(low_f0)
+        result = trim.production_trim(trim.LowRange(at[TRIM_SUPPLY], setup.temp))
         print(f"code = {result.code}")
         print(f"f0_lo_err_pct = {trim.error_pct(result.f0, F0_LOW):.4f}")
+        # the other supplies and the high range at the code, in one run
+        cases = [filterbench.Case(f"{'hi' if high else 'lo'}_{vdd:.2f}v", result.code, high, setup.temp, vdd)
+                 for high in (False, True) for vdd in at if high or vdd != TRIM_SUPPLY]
+        found = trim.pole_pairs(at[TRIM_SUPPLY], cases, "at_code")
         for high in (False, True):
             name = "hi" if high else "lo"
             f0 = {TRIM_SUPPLY: result.f0} if not high else {}
-            for vdd, bench in at.items():
+            for vdd in at:
                 if vdd not in f0:
-                    f0[vdd] = trim._pole_pair(bench, f"{name}_{vdd:.2f}v", result.code, high, setup.temp)[0]
+                    f0[vdd] = found[f"{name}_{vdd:.2f}v"][0]
             for vdd, error in supply_errors(f0).items():
                 print(f"f0_supply_{name}_{int(round(vdd * 100))}_pct = {error:.4f}")
                 print(f"f0_supply_err_pct = {error:.4f}")

@@ -66,6 +66,9 @@ class FakeBench:
         s = 2j * np.pi * freq
         return freq, -0.93 / ((s / w0) ** 2 + s / (w0 * 0.707) + 1)
 
+    def ac_responses(self, setup, cases, name=None):
+        return {c.tag: self.ac_response(setup, c.tag, c.code, c.high_range, c.temp) for c in cases}
+
     def sine_response(self, setup, tag, code, high_range, temp):
         self.sine_codes.append(code)
         time, _ = record()
@@ -79,6 +82,7 @@ def run_main(monkeypatch, capsys, argv):
     bench = FakeBench()
     monkeypatch.setattr(filterbench.Setup, "from_environment", classmethod(lambda cls: types.SimpleNamespace(temp=27.0)))
     monkeypatch.setattr(filterbench, "ac_response", bench.ac_response)
+    monkeypatch.setattr(filterbench, "ac_responses", bench.ac_responses)
     monkeypatch.setattr(filterbench, "sine_response", bench.sine_response)
     status = thd.main(argv)
     found = {}
@@ -136,6 +140,7 @@ def run_sweep(monkeypatch, capsys, argv):
     bench = ScaledBench()
     monkeypatch.setattr(filterbench.Setup, "from_environment", classmethod(lambda cls: types.SimpleNamespace(temp=27.0)))
     monkeypatch.setattr(filterbench, "ac_response", bench.ac_response)
+    monkeypatch.setattr(filterbench, "ac_responses", bench.ac_responses)
     monkeypatch.setattr(filterbench, "sine_response", bench.sine_response)
     status = thd.main(argv)
     lines = capsys.readouterr().out.splitlines()
