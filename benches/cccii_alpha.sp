@@ -5,6 +5,8 @@ cccii_alpha: current gain i_z / i_x of one conveyor at 100 kHz, on the real bias
 .include ip/vref_div.spice
 .include ip/vcm_amp.spice
 .include ip/rload.spice
+* KLU in place of Sparse 1.3: the same solution, in about a third of the operating point's time
+.option klu
 
 * SUPPLY; BIAS, TRIM MIRROR AND SIGNAL GROUND AT CODE 32
 vdd VDD 0 {vdd}

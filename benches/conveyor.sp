@@ -1,5 +1,7 @@
 conveyor: one cccii on the real bias, trim mirror and signal ground, code 32, and its Rx at three supplies
 .include benches/fixture.spice
+* KLU in place of Sparse 1.3: the same solution, in about a third of the operating point's time
+.option klu
 
 * SUPPLY; BIAS, TRIM MIRROR AND SIGNAL GROUND AT CODE 32
 vdd VDD 0 {vdd}

@@ -1,6 +1,8 @@
 lpf: whole filter, AC, code 32, low range, then the high range
 .include ip/sikquad.spice
 .include benches/fixture.spice
+* KLU in place of Sparse 1.3: the same solution, in about a third of the operating point's time
+.option klu
 
 * SUPPLY AND PINS: code 32 (T5 high), RANGE low until altered
 vdd VDD 0 {vdd}

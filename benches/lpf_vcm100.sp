@@ -1,6 +1,8 @@
 lpf_vcm100: whole filter, AC, code 32, low range then high range, 100 Ohm in series with the buffer output
 .include ip/sikquad_core.spice
 .include benches/fixture.spice
+* KLU in place of Sparse 1.3: the same solution, in about a third of the operating point's time
+.option klu
 
 * SUPPLY AND PINS: code 32 (T5 high), RANGE low until altered
 vdd VDD 0 {vdd}

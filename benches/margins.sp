@@ -1,5 +1,7 @@
 margins: one cccii at rest and at both 50 uA peaks, V_DS - V_DSAT of every device, codes 32 and 63
 .include benches/fixture.spice
+* KLU in place of Sparse 1.3: the same solution, in about a third of the operating point's time
+.option klu
 
 * SUPPLY; BIAS, TRIM MIRROR AND SIGNAL GROUND AT CODE 32 (T5 HIGH) UNTIL ALTERED
 vdd VDD 0 {vdd}

@@ -1,6 +1,8 @@
 stability: vcm_amp loop gain and VCM impedance with the whole filter as its load, code 32, both ranges
 .include ip/sikquad_core.spice
 .include benches/fixture.spice
+* KLU in place of Sparse 1.3: the same solution, in about a third of the operating point's time
+.option klu
 
 * SUPPLY
 vdd VDD 0 dc {vdd} ac 0

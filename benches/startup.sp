@@ -1,6 +1,8 @@
 startup: whole filter from a 10 us supply ramp, I0 of cc_in through two ammeters, and the supply current
 .include ip/sikquad_core.spice
 .include benches/fixture.spice
+* KLU in place of Sparse 1.3: the same solution, in about a third of the operating point's time
+.option klu
 
 * SUPPLY RAMP AND PINS: code 32, RANGE low
 vdd VDD 0 pwl(0 0 10u {vdd})

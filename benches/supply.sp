@@ -1,6 +1,8 @@
 supply: whole filter, idle supply current at code 32, from a transient
 .include ip/sikquad.spice
 .include benches/fixture.spice
+* KLU in place of Sparse 1.3: the same solution, in about a third of the operating point's time
+.option klu
 
 * SUPPLY RAMP AND PINS: code 32, RANGE low
 vdd VDD 0 pwl(0 0 10u {vdd})

@@ -49,6 +49,7 @@ def _deck(setup, code, high_range, temp, stimulus, control, check_op=True):
         f".include {setup.netlist}",
         f".include {setup.root}/ip/sikquad_core.spice",
         f".include {setup.root}/benches/fixture.spice",
+        ".option klu",
         f".temp {temp}",
         f"vdd VDD 0 {setup.vdd}",
         f"vrange RANGE 0 {setup.vdd if high_range else 0}",
@@ -91,18 +92,17 @@ class Case:
 CASE_MARK = "case = "
 
 
-def _case_control(case, vdd, start, stop, per_decade):
-    """The control lines that set a case's sources and temperature, check its operating point and
-    write its AC response to TAG.txt."""
+def _case_control(case, vdd, start, stop, per_decade, check_op=True):
+    """The control lines that set a case's sources and temperature, print its supply current at the
+    operating point (check_op) and write its AC response to TAG.txt."""
     lines = [f'echo "{CASE_MARK}{case.tag}"', f"alter vdd dc = {vdd}",
              f"alter vrange dc = {vdd if case.high_range else 0}"]
     for name, level in zip(("T5", "T4", "T3", "T2", "T1", "T0"), bit_levels(case.code)):
         lines.append(f"alter v{name.lower()} dc = {vdd if level else 0}")
+    lines.append(f"option temp = {case.temp}")
+    if check_op:
+        lines += ["op", "let idd_op = -i(vdd)", 'echo "idd_op = $&idd_op"']
     lines += [
-        f"option temp = {case.temp}",
-        "op",
-        "let idd_op = -i(vdd)",
-        'echo "idd_op = $&idd_op"',
         f"ac dec {per_decade} {start} {stop}",
         f"wrdata {case.tag}.txt real(i(vmeas)) imag(i(vmeas))",
     ]
@@ -126,27 +126,41 @@ def split_cases(output, tags):
     return {tag: "\n".join(lines) for tag, lines in parts.items()}
 
 
+def _check_passes(freq, gain, tag, least=0.5):
+    # The filter's gain at the sweep's lowest frequency is k (about 0.95): a bias left in its
+    # zero-current state leaves Rx open and the gain near zero.
+    if freq.size == 0 or not np.isfinite(gain[0]) or abs(gain[0]) < least:
+        low = abs(gain[0]) if freq.size else float("nan")
+        raise spice.SpiceError(f"{tag}: gain {low:.3g} at the sweep's start, under {least}: "
+                               "the bias did not start")
+
+
 def ac_responses(setup, cases, name=None, start=1e4, stop=3e8, per_decade=40):
     """I_out / I_in of the whole filter in each case, all in one ngspice run (the models are read
     once): {tag: (frequency, complex gain)}. Every case sets every source and the temperature
-    itself and is checked for its temperature and a started bias."""
+    itself and is checked for its temperature; the first case's supply current at its operating
+    point and every case's gain at the sweep's start show a started bias (the AC analysis solves
+    its own operating point, so the others skip a separate one)."""
     cases = list(cases)
     tags = [c.tag for c in cases]
     if not cases or len(set(tags)) != len(tags):
         raise spice.SpiceError(f"cases must be given, each tag once: {tags}")
     control = []
-    for case in cases:
-        control += _case_control(case, setup.vdd if case.vdd is None else case.vdd, start, stop, per_decade)
+    for index, case in enumerate(cases):
+        control += _case_control(case, setup.vdd if case.vdd is None else case.vdd, start, stop,
+                                 per_decade, check_op=index == 0)
     first = cases[0]
     deck = _deck(dataclasses.replace(setup, vdd=setup.vdd if first.vdd is None else first.vdd),
                  first.code, first.high_range, first.temp, "iin VCM IN dc 0 ac 1", control,
                  check_op=False)
     output = spice.run(deck, setup.workdir, name or "_".join(tags))
     responses = {}
-    for case, part in zip(cases, split_cases(output, tags).values()):
+    for index, (case, part) in enumerate(zip(cases, split_cases(output, tags).values())):
         _check_temperature(part, case.temp, case.tag)
-        _check_operating_point(part, case.tag)
+        if index == 0:
+            _check_operating_point(part, case.tag)
         freq, (gain,) = spice.complex_columns(spice.read_table(setup.workdir / f"{case.tag}.txt", 4), 1)
+        _check_passes(freq, gain, case.tag)
         responses[case.tag] = (freq, gain)
     return responses
 
@@ -157,7 +171,7 @@ def ac_response(setup, tag, code, high_range, temp, start=1e4, stop=3e8, per_dec
 
 
 def sine_response(setup, tag, code, high_range, temp, amplitude=SIGNAL_PEAK,
-                  frequency=THD_FREQUENCY, periods=4):
+                  frequency=THD_FREQUENCY, periods=2):
     """Output current and the buffer's output current into VCM for a sine input current:
     time, i_out and i_vcm."""
     period = 1.0 / frequency

@@ -14,7 +14,10 @@ import numpy as np
 from . import filterbench, measure, spice, trim
 from .design import CODES, THD_FREQUENCY
 
-MEASURED_PERIODS = 3
+# The last of the two periods that filterbench.sine_response runs: the filter settles within
+# microseconds of the sine's start (f0 is above 0.6 MHz at every code). Measured over the last
+# three of four periods, tt, ss_cold, ff_hot and sf_cold_lv_low read the same THD to four digits.
+MEASURED_PERIODS = 1
 LARGEST_AMPLITUDE_UA = 200
 
 
@@ -95,7 +98,7 @@ def main(argv=None):
         for high in (False, True):
             name = "hi" if high else "lo"
             time, current, buffer = filterbench.sine_response(setup, f"sine_{name}", code, high, setup.temp)
-            # the first of the four periods holds the input's start and is left out
+            # the first of the two periods holds the input's start and is left out
             thd = measure.thd_pct(time, current, THD_FREQUENCY, periods=MEASURED_PERIODS)
             amplitude = measure.harmonics(time, current, THD_FREQUENCY, count=1, periods=MEASURED_PERIODS)[0]
             print(f"out_peak_ua_{name} = {amplitude * 1e6:.3f}")

@@ -31,8 +31,20 @@ def test_case_control_sets_every_source():
     assert "option temp = -40.0" in lines
     assert lines[0] == 'echo "case = hi_c37"'
     assert lines.index("op") < lines.index("ac dec 40 10000.0 300000000.0")
-    low = filterbench._case_control(filterbench.Case("lo_c0", 0, False, 85.0), 1.89, 1e4, 3e8, 40)
+    low = filterbench._case_control(filterbench.Case("lo_c0", 0, False, 85.0), 1.89, 1e4, 3e8, 40,
+                                    check_op=False)
     assert "alter vrange dc = 0" in low and "alter vt5 dc = 0" in low
+    assert "op" not in low and any(line.startswith("ac dec") for line in low)
+
+
+def test_check_passes_refuses_a_filter_with_no_gain():
+    freq = np.geomspace(1e4, 3e8, 50)
+    filterbench._check_passes(freq, np.full(50, -0.93 + 0.01j), "lo_c16")
+    for bad in (np.full(50, 1e-4 + 0j), np.full(50, np.nan + 0j)):
+        with pytest.raises(spice.SpiceError):
+            filterbench._check_passes(freq, bad, "lo_c16")
+    with pytest.raises(spice.SpiceError):
+        filterbench._check_passes(freq[:0], np.zeros(0, complex), "lo_c16")
 
 
 def test_ac_responses_refuses_no_case_and_a_repeated_tag():

@@ -122,8 +122,9 @@ figures in `signoff/pending`.
 ## The model
 
 `sikquad/model.py` predicts f0, Q, the trim code and the output noise from scalar terms that the
-single-conveyor bench gives at each corner: Rx, alpha and beta (each with one pole), the Y and Z
-ports as R || C, the X port's excess phase as a series inductance, and a doublet near 1.5 MHz that
+single-conveyor bench gives at each corner: Rx, alpha and beta (each with one pole), the Y port
+as R || C, the Z port as a conductance (which keeps its sign: well above the band the output
+cascodes' phase makes it slightly negative) and a capacitance, the X port's excess phase as a series inductance, and a doublet near 1.5 MHz that
 the conveyor's level shift puts into every port. The terms are taken at the trim codes 16 and 48
 and follow I0 as power laws; cc_b's come from the same bench with its I0 line filter. The banks
 enter as their simulated capacitances, the source and load as the fixture's. The command benches

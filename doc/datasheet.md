@@ -168,7 +168,7 @@ Second-Generation Controlled Current Conveyor CCCII and High Frequency Applicati
 eq. (2), with scalar terms from the single-conveyor bench (one conveyor on the real bias, trim
 mirror and VCM, extracted) at each corner:
 
-    i_y = (1/Ry + s Cy) v_y,   v_x = beta(s) v_y + Zx(s) i_x,   i_z = alpha(s) i_x + (1/Rz + s Cz) v_z
+    i_y = (1/Ry + s Cy) v_y,   v_x = beta(s) v_y + Zx(s) i_x,   i_z = alpha(s) i_x + (Gz + s Cz) v_z
     alpha(s) = alpha0 D_alpha(s) / (1 + s / wa),   beta(s) = beta0 D_beta(s) / (1 + s / wb)
     Zx(s) = (Rx + s Lx) D_zx(s),   D(s) = (r + s / wd) / (1 + s / wd)
     1/Ry = 1/Ry_dc + (1/Ry_hf - 1/Ry_dc) (s / wd) / (1 + s / wd)
