@@ -20,7 +20,7 @@ D is the doublet of the top mirror's level shift (a resistor bypassed by a MIM, 
 each term moves from r times its value above wd to its value above wd. The terms are taken at the
 two trim codes, 16 and 48, and each follows I0 = I_u (N0 + code) between and beyond them as a power
 law, Rx ~ I0^-m among them. At each code the terms are fitted for each range, matched at 100 kHz
-and at the range's f0 there, so the model holds four sets a corner; wd is common to a code's two.
+and at the range's f0 there, so the model holds four sets a corner; wd is common to all four.
 
 Noise of one conveyor is referred to its X port: a voltage e_n in series with X and a current i_n
 across it, each white with a 1/f corner, S(f) = S_w (1 + f_c / f). With X open its Z gives
@@ -393,18 +393,31 @@ def misfit(freq, ports, conveyor, f0):
     return total
 
 
-def fit_conveyor(freq, ports, at=(F0_LOW, F0_HIGH), doublets=np.geomspace(0.2e6, 5e6, 57)):
+DOUBLETS = np.geomspace(0.2e6, 5e6, 57)
+
+
+def fit_conveyor(freq, ports, at=(F0_LOW, F0_HIGH), doublets=DOUBLETS):
     """Both ranges' terms at one code, matched at the frequencies `at`, with the one doublet
     frequency that fits both windows best."""
+    return fit_conveyor_codes([(freq, ports)], [at], doublets)[0]
+
+
+def fit_conveyor_codes(sweeps, ats, doublets=DOUBLETS):
+    """Both ranges' terms at each code, sweeps[i] = (freq, ports) matched at the frequencies
+    ats[i], with one doublet frequency for all: the doublet is the level shift's R and C, which no
+    code changes. A doublet fitted at each code apart wandered from 1.7 to 3.8 MHz between codes 16
+    and 48 at sf, -40 C, and the model's f0 in the high range read 1 point higher than with one."""
     best = None
     for fd in doublets:
         try:
-            pair = tuple(_fit_range(freq, ports, f0, fd) for f0 in at)
+            pairs = [tuple(_fit_range(freq, ports, f0, fd) for f0 in at)
+                     for (freq, ports), at in zip(sweeps, ats)]
         except measure.MeasureError:
             continue
-        error = sum(misfit(freq, ports, c, f0) for c, f0 in zip(pair, at))
+        error = sum(misfit(freq, ports, c, f0)
+                    for (freq, ports), pair, at in zip(sweeps, pairs, ats) for c, f0 in zip(pair, at))
         if best is None or error < best[0]:
-            best = (error, pair)
+            best = (error, pairs)
     if best is None:
         raise measure.MeasureError("no doublet frequency gives positive port terms")
     return best[1]
@@ -455,14 +468,28 @@ def _with_i0_filter(text):
     return "\n".join(lines) + "\n"
 
 
+PORT_SWEEPS = ("* X driven", "* X of the second conveyor driven")
+
+
+def _port_sweeps(text):
+    """The conveyor bench with its control section cut to the X, Y and Z sweeps: the operating
+    point print, the second conveyor's sweep and the supply steps are the bench's own figures, and
+    each would solve the operating point again."""
+    head, control = text.split(".control\n", 1)
+    start, end = (control.find(f"\n{mark}") for mark in PORT_SWEEPS)
+    if start < 0 or end < start:
+        raise spice.SpiceError(f"the conveyor bench lacks the sections {PORT_SWEEPS}")
+    return head + ".control" + control[start:end + 1] + ".endc\n.end\n"
+
+
 def _conveyor_ports(setup, code, filtered=False):
     """Port terms of the conveyor bench (benches/conveyor.sp) at a code, against frequency."""
     tag = f"conveyor_c{code}" + ("_b" if filtered else "")
-    text = _with_code(_bench_text(setup, "conveyor.sp"), code)
+    text = _port_sweeps(_with_code(_bench_text(setup, "conveyor.sp"), code))
     spice.run(_with_i0_filter(text) if filtered else text, setup.workdir, tag)
     folder = setup.workdir / tag
     folder.mkdir(exist_ok=True)
-    for port in ("x", "y", "z", "x2"):
+    for port in ("x", "y", "z"):
         (setup.workdir / f"conveyor_{port}.txt").replace(folder / f"conveyor_{port}.txt")
     return post.conveyor_ports(folder)
 
@@ -518,19 +545,49 @@ def _passives_deck(setup, freq_line):
     return "\n".join(lines), names
 
 
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+
+
+def core_wire_loads(text):
+    """The core netlist's wire-load estimates, capacitance by node: every line 'cw_NAME NODE VSS
+    VALUE' (value with an f, p, n or u suffix), summed by node."""
+    loads = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("cw_"):
+            continue
+        if len(fields) < 4 or fields[2] != "VSS" or fields[3][-1:].lower() not in SCALE:
+            raise spice.SpiceError(f"unread wire-load line: {line}")
+        try:
+            value = float(fields[3][:-1]) * SCALE[fields[3][-1].lower()]
+        except ValueError as error:
+            raise spice.SpiceError(f"unread wire-load line: {line}") from error
+        loads[fields[1]] = loads.get(fields[1], 0.0) + value
+    if not loads:
+        raise spice.SpiceError("the core netlist has no wire-load estimates")
+    return loads
+
+
 def _passives(setup):
-    """Bank capacitances in each range, over that range's band, and the fixture's parts."""
+    """Bank capacitances in each range, over that range's band, and the fixture's parts, each with
+    the core's wire-load estimate on its node (A, B, IN, and IOUT with OUT)."""
     deck, names = _passives_deck(setup, "ac dec 20 10k 100meg")
     spice.run(deck, setup.workdir, "passives")
     freq, currents = spice.complex_columns(spice.read_table(setup.workdir / "passives.txt", 4 * len(names)),
                                            len(names))
     # a 1 V source drives each part, and i(v) flows into the source: the part draws -i
     y = {name: -current for name, current in zip(names, currents)}
-    c1 = tuple(capacitance(freq, y[f"b1r{high}"], fit_band(high)) for high in (0, 1))
-    c2 = tuple(capacitance(freq, y[f"b2r{high}"], fit_band(high)) for high in (0, 1))
+    wires = core_wire_loads((setup.root / "ip" / "sikquad_core.spice").read_text())
+    try:
+        wire_a, wire_b, wire_in, wire_out = wires["A"], wires["B"], wires["IN"], wires["IOUT"] + wires["OUT"]
+    except KeyError as error:
+        raise spice.SpiceError(f"the core netlist has no wire load on {error}") from error
+    c1 = tuple(capacitance(freq, y[f"b1r{high}"], fit_band(high)) + wire_a for high in (0, 1))
+    c2 = tuple(capacitance(freq, y[f"b2r{high}"], fit_band(high)) + wire_b for high in (0, 1))
     rs, cs = port_rc(freq, y["src"], (1e6, 10e6))
+    cs += wire_in
     rl, cl = port_rc(freq, y["load"], (1e6, 10e6))
-    cl += capacitance(freq, y["adc"], (1e6, 10e6))
+    cl += capacitance(freq, y["adc"], (1e6, 10e6)) + wire_out
     return c1, c2, Fixture(rs=rs, cs=cs, rl=rl, cl=cl, temp=setup.temp)
 
 
@@ -555,8 +612,9 @@ def characterise(setup):
     # the terms at each code are matched at each range's f0 at that code, found by the model itself
     at = {code: (F0_LOW, F0_HIGH) for code in TRIM_CODES}
     for _ in range(3):
-        filt = Filter(conveyor=tuple(fit_conveyor(*ports[code], at[code]) for code in TRIM_CODES),
-                      conveyor_b=tuple(fit_conveyor(*ports_b[code], at[code]) for code in TRIM_CODES),
+        ats = [at[code] for code in TRIM_CODES]
+        filt = Filter(conveyor=tuple(fit_conveyor_codes([ports[code] for code in TRIM_CODES], ats)),
+                      conveyor_b=tuple(fit_conveyor_codes([ports_b[code] for code in TRIM_CODES], ats)),
                       c1=c1, c2=c2, fixture=fixture)
         at = {code: tuple(f0_q(filt, code, high)[0] for high in (False, True)) for code in TRIM_CODES}
     return dataclasses.replace(filt, conveyor=_with_noise(filt.conveyor, setup, False),
@@ -634,25 +692,20 @@ def _transistor_snr(setup):
     return post.noise_figures(setup.workdir)["snr_db"]
 
 
-def _transistors(setup):
-    """Pole pairs of the transistor filter at the corner, by code and range, each run once."""
-    found = {}
-
-    def pole_pair(code, high):
-        if (code, high) not in found:
-            tag = f"filter_{'hi' if high else 'lo'}_c{code}"
-            freq, gain = filterbench.ac_response(setup, tag, code, high, setup.temp)
-            found[(code, high)] = measure.pole_pair(freq, gain)[:2]
-        return found[(code, high)]
-    return pole_pair
+def _filter_pole_pairs(setup, code):
+    """f0 and Q of the transistor filter at the corner at a code, both ranges in one run."""
+    cases = [filterbench.Case(f"filter_{'hi' if high else 'lo'}_c{code}", code, high, setup.temp)
+             for high in (False, True)]
+    found = trim.pole_pairs(setup, cases, f"filter_c{code}")
+    return [found[case.tag] for case in cases]
 
 
 def compare_mid_code(setup, filt):
     """f0 and Q at code 32 in both ranges and the SNR in the noise bench's state."""
-    transistors = _transistors(setup)
+    transistors = _filter_pole_pairs(setup, REFERENCE_CODE)
     for high, name in ((False, "lo"), (True, "hi")):
         f0_model, q_model = f0_q(filt, REFERENCE_CODE, high)
-        f0_transistors, q_transistors = transistors(REFERENCE_CODE, high)
+        f0_transistors, q_transistors = transistors[high]
         print(f"f0_model_mhz_{name} = {f0_model / 1e6:.5f}")
         print(f"f0_transistors_mhz_{name} = {f0_transistors / 1e6:.5f}")
         print(f"f0_err_pct = {100 * (f0_model / f0_transistors - 1):.4f}")
@@ -678,10 +731,13 @@ def compare_trim(setup, filt):
 
     The codes are compared unrounded, from the procedure's two-point fit, so that the comparison
     holds where the model's code falls just outside 0..63."""
-    transistors = _transistors(setup)
+    low_range = trim.LowRange(setup, setup.temp)
     exact_model = fitted_code(lambda code: f0_q(filt, code, False)[0])
-    exact_transistors = fitted_code(lambda code: transistors(code, False)[0])
-    code_transistors = trim.production_trim(lambda code: transistors(code, False)[0]).code
+    exact_transistors = fitted_code(low_range)
+    code_transistors = trim.production_trim(low_range).code
+    transistors = {False: (low_range(code_transistors), low_range.q(code_transistors)),
+                   True: trim.pole_pairs(setup, [filterbench.Case("filter_hi_trimmed", code_transistors, True,
+                                                                   setup.temp)], "filter_hi_trimmed")["filter_hi_trimmed"]}
     try:
         print(f"code_model = {trimmed_code(filt).code}")
     except trim.TrimError as error:
@@ -692,7 +748,7 @@ def compare_trim(setup, filt):
     print(f"code_err = {exact_model - exact_transistors:.2f}")
     for high, name in ((False, "lo"), (True, "hi")):
         q_model = f0_q(filt, code_transistors, high)[1]
-        q_transistors = transistors(code_transistors, high)[1]
+        q_transistors = transistors[high][1]
         print(f"q_model_{name} = {q_model:.4f}")
         print(f"q_transistors_{name} = {q_transistors:.4f}")
         print(f"q_err = {q_model - q_transistors:.4f}")

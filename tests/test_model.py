@@ -265,3 +265,39 @@ def test_cc_b_takes_its_own_terms():
     assert conveyors["cc_b"].rx == pytest.approx(2 * R)
     assert conveyors["cc_a"].rx == pytest.approx(R) and conveyors["cc_in"].rx == pytest.approx(R)
     assert model.from_parameters(model.parameters(filt)) == filt
+
+
+def test_port_sweeps_keep_the_three_port_runs_only():
+    text = ("title\nvdd VDD 0 1.8\n.control\nop\necho \"vds_src_mv = 1\"\n* X driven: Rx\nac dec 20 10k 200meg\n"
+            "* Y driven: beta\nac dec 20 10k 200meg\n* Z driven\nac dec 20 10k 200meg\n"
+            "* X of the second conveyor driven: x2\nac dec 20 10k 200meg\n* Rx at the supplies\nop\n.endc\n.end\n")
+    cut = model._port_sweeps(text)
+    control = cut.split(".control\n", 1)[1]
+    assert control.count("ac dec") == 3 and "\nop\n" not in "\n" + control
+    assert "second conveyor" not in cut and "vdd VDD 0 1.8" in cut and cut.endswith(".endc\n.end\n")
+    with pytest.raises(spice.SpiceError):
+        model._port_sweeps(text.replace("* X driven", "* X sweep"))
+
+
+def test_core_wire_loads_sum_by_node_and_refuse_garbled_lines():
+    text = ("cw_a A VSS 62f $ note\ncw_b B VSS 0.092p\ncw_out OUT VSS 23f\ncw_iout OUT VSS 20f\n"
+            "xcore VDD VSS A B core\n")
+    loads = model.core_wire_loads(text)
+    assert loads["A"] == pytest.approx(62e-15) and loads["B"] == pytest.approx(92e-15)
+    assert loads["OUT"] == pytest.approx(43e-15)
+    for bad in ("cw_a A VSS 62\n", "cw_a A VSS sixf\n", "cw_a A\n", "cw_a A VDD 62f\n", "xcore A B core\n"):
+        with pytest.raises(spice.SpiceError):
+            model.core_wire_loads(bad)
+
+
+def test_fit_conveyor_codes_takes_one_doublet_for_both_codes():
+    common = dict(lx=120e-9, alpha0=0.995, fa=68e6, beta0=0.93, fb=95e6, ry=90e3, cy=0.95e-12,
+                  gz=1 / 3e6, cz=0.15e-12, fd=1.2e6, r_zx=1.006, r_alpha=0.997, r_beta=1.008, ry_dc=266e3)
+    low_code = model.Conveyor(rx=2400.0, **common)
+    high_code = model.Conveyor(rx=1450.0, **common)
+    fitted = model.fit_conveyor_codes([(F, synthetic_ports(low_code)), (F, synthetic_ports(high_code))],
+                                      [(F0_LOW, F0_HIGH), (F0_LOW * 1.3, F0_HIGH * 1.3)],
+                                      doublets=np.geomspace(0.6e6, 2.4e6, 9))
+    assert [pair[0].fd for pair in fitted] == pytest.approx([1.2e6, 1.2e6], rel=1e-6)
+    assert fitted[0][0].rx == pytest.approx(2400.0, rel=2e-3)
+    assert fitted[1][1].rx == pytest.approx(1450.0, rel=2e-3)

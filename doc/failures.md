@@ -466,3 +466,30 @@ code 48 the high range's f0 is 13.5 MHz there, and the conveyor bench's Z port r
 conductance at that frequency (the output cascodes' phase), which the fit refused as an output
 resistance. Fix: the model keeps Gz, the Z conductance, with its sign (Y_z = Gz + s Cz), and the
 code-to-code step follows it linearly; the fit at ff_hot then converges.
+
+## CI at 61 minutes (at most 30)
+Cause: the 30-sample f0_temp rows added 20 trim runs to a run that already took 49 minutes, and
+every whole-filter AC run of the command benches read the kit's models anew (about 5 s) and
+solved its operating point twice (the bench's own op and the AC's), each time in 6 to 7 s of
+Sparse 1.3 with gmin stepping. Fix: KLU in every deck without .noise (the same AC gain within
+1e-9, op in about 2 s) and noopiter for all; the trim's AC runs batched, one ngspice run for the
+two trim codes, one for a code and both its neighbours and one for the code's other states, with
+one operating point each run and the other cases checked by their gain at 10 kHz; THD taken over
+the last of two periods in place of the last three of four (tt, ss_cold, ff_hot and
+sf_cold_lv_low read the same THD to four digits); the three configurations run side by side.
+A trim run at tt went from about 4 to 1.2 minutes.
+
+## model_f0 3.98% at sf_cold_lv_low, high range
+Cause: with the trim mirror's replica in place, CI read model_f0 at +3.98% at sf_cold_lv_low (code
+32, high range; ss_cold +2.10%, tt +1.43%); the model's f0 in the high range sat above the
+transistors' at every corner. A run of the filter at codes 16, 32 and 48 there read the model
++1.1, +4.0 and +4.8% high, while each conveyor's fitted terms matched its bench within 0.2% (Zx,
+alpha) and 1.4% (beta) at the f0 they were fitted at. Two causes, each found by a run of the
+transistor filter with a part removed: the wire-load estimates of nodes A and B (without them the
+transistors' f0 rose 0.76%) and of the I0 lines (0.49%) were in the core but in neither the model
+nor the conveyor bench; and the doublet, fitted at each code apart, wandered from 1.7 MHz (code
+48) to 3.8 MHz (code 16). Fix: the model adds the core's wire loads to C1, C2, the source and the
+load; the conveyor bench's I0 lines carry cc_a's wire load (45 fF); one doublet frequency for both
+codes (it is the level shift's R and C). `signoff sim signoff/sikquad.toml model model_trim` at the
+five corners then read model_f0 from -1.15 to +2.12% (sf_cold_lv_low), model_q within 0.023 and
+model_code within 0.37.
