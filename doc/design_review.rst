@@ -22,11 +22,12 @@ run that covers it are listed below.
      - blocks a row
      - Both banks have their bottom plates on VCM (BOT port), like the Y ports, so VCM ripple is
        common-mode to the filter.
-     - ``lpf`` bench (``stop_db``, row main) at every corner: 37.7 to 42.2 dB. ``make review-f1``
-       adds 100 Ohm in series with the buffer output: 32.2, 34.7 and 29.7 dB at tt, ss_cold and
-       ff_hot, under 35 dB. The conveyors' Y-to-X gain lags near 20 MHz, so VCM ripple is not fully
-       common-mode; the buffer was redesigned for 58 to 66 Ohm at 20 MHz, and the missing margin
-       is on the pending list.
+     - ``lpf`` bench (``stop_db``, row main) at every corner: 41.7 to 42.6 dB in the CI run of
+       commit ae88d2d. ``make review-f1`` adds 100 Ohm in series with the buffer output: 36.6,
+       37.5 and 33.1 dB at tt, ss_cold and ff_hot on 2026-12-25 (32.2, 34.7 and 29.7 dB before
+       the buffer's redesign for 58 to 66 Ohm at 20 MHz). The conveyors' Y-to-X gain lags near
+       20 MHz, so VCM ripple is not fully common-mode: 100 Ohm of VCM wiring costs ff_hot the
+       35 dB, and the datasheet's limitations ask for VCM wiring well under it.
    * - F2
      - VCM carries the source and load returns in phase, 93 uA peak at 100 kHz or more, and a
        class-A buffer sized for 60 uA clips.
@@ -180,7 +181,9 @@ run that covers it are listed below.
        minus 3 sigma -8.8 and -9.7%. I0 rose 43% from -40 to 85 C against the core's 30%.
      - yield
      - R11's cascodes; the loop in moderate inversion (R14) and the top bias free of the
-       followers' V_SG. The trim bench at tt on the schematic reads f0_temp -0.15 to +1.80%.
+       followers' V_SG. In the CI run of commit ae88d2d the trim bench at tt reads f0_temp
+       -0.78 to +1.17% without mismatch; its 30 samples read means of -0.73 to +1.62% and
+       mean +- 3 sigma from -5.65 to +4.18% over both ranges at -40 and 85 C.
      - rows ``f0_temp_{lo,hi}_{cold,hot}_3sigma`` (statistic 3sigma, within 8%) and
        ``f0_temp_{lo,hi}_{cold,hot}_mean`` (statistic mean, within 3%) of signoff/sikquad.toml,
        30 samples at tt, one figure a range and temperature.
@@ -196,7 +199,8 @@ run that covers it are listed below.
        VSS tap ring around cccii's wells.
      - ``make crossings`` records untrimmed f0 of schematic and extraction at tt and Rx of
        cccii extracted with parasitics "rc" against "c" (crossings/sikquad_rc.toml), in
-       doc/crossings.md; the rc figure is on the pending list while it misses 1%.
+       doc/crossings.md; the run of 2026-12-25 reads -0.90% (schematic 2.0439, extraction
+       2.0255 MHz) and +0.97% (1686.9 and 1703.2 Ohm), both within 1%.
    * - R14
      - THD at the trimmed code missed 1% at -40 C with passives low at processes and supplies
        that CI did not run (worst 1.12%): cc_b's translinear loop in weak inversion.
@@ -206,7 +210,8 @@ run that covers it are listed below.
      - ``make crossings`` sweeps THD at the trimmed code over every process, 1.71 and 1.89 V,
        -40 and 85 C and passives low, typical and high (doc/crossings.md); its worst case,
        sf_cold_lv_low, replaces ss_cold_rc_low as a corner of signoff/sikquad.toml (row
-       ``thd_corners``).
+       ``thd_corners``). The run of 2026-12-25 reads at most 0.84% (sf, 1.71 V, -40 C, passives
+       low), no case above 0.9%.
    * - R15
      - The signal-ground buffer drew 1.04 mA of 1.35 mA (the review's figure); the function needs
        about 0.4 mA.

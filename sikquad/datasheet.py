@@ -30,6 +30,10 @@ BENCHES = {
     "model": ("model against the extracted core", "before, code 32"),
     "model_trim": ("model against the extracted core", "after"),
     "trim_supply": ("extracted core", "after, code trimmed at 1.80 V"),
+    # the on-chip trim search's benches, not built yet (signoff/pending)
+    "search": ("not built (signoff/pending)", "-"),
+    "search_logic": ("not built (signoff/pending)", "-"),
+    "search_flow": ("not built (signoff/pending)", "-"),
 }
 CORNER_ORDER = ("tt", "ss_cold", "ff_hot", "sf_cold_lv_low", "fs_hot_lv")
 # rows judged on the mismatch samples alone take their typical figure from the nominal corner row

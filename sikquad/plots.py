@@ -133,9 +133,10 @@ def thd_sweep(found, path):
 
 
 def startup_currents(path):
-    """Time and the magnitudes of the I0 source and sink currents from the startup bench's table."""
-    table = spice.read_table(path, 4)
-    if not np.array_equal(table[:, 0], table[:, 2]):
+    """Time and the magnitudes of the I0 source and sink currents from the startup bench's table
+    (time and value of the source, the sink and the supply current)."""
+    table = spice.read_table(path, 6)
+    if not (np.array_equal(table[:, 0], table[:, 2]) and np.array_equal(table[:, 0], table[:, 4])):
         raise PlotError(f"{path}: time columns disagree")
     if table.shape[0] < 2 or np.any(np.diff(table[:, 0]) < 0):
         raise PlotError(f"{path}: time must not fall")

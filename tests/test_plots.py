@@ -23,7 +23,7 @@ def biquad(freq, f0, q=0.707, gain=-0.93):
 def startup_table(path, tau=0.5e-6, final=(60e-6, -55e-6), start=10e-6, end=40e-6):
     time = np.linspace(0, end, 4001)
     rise = np.where(time > start, 1 - np.exp(-(time - start) / tau), 0.0)
-    columns = [time, final[0] * rise, time, final[1] * rise]
+    columns = [time, final[0] * rise, time, final[1] * rise, time, -1.3e-3 * rise]
     np.savetxt(path, np.column_stack(columns))
 
 
@@ -185,13 +185,16 @@ def test_startup_table_garbled_fails(tmp_path):
     path = tmp_path / "startup.txt"
     with pytest.raises(spice.SpiceError):
         plots.startup_currents(path)
-    path.write_text("0 1e-6 0 -1e-6\n1e-6 2e-6 1e-6\n")
+    path.write_text("0 1e-6 0 -1e-6 0 -1e-3\n1e-6 2e-6 1e-6 -2e-6 1e-6\n")
     with pytest.raises(spice.SpiceError):
         plots.startup_currents(path)
-    path.write_text("0 1e-6 0 -1e-6\n1e-6 2e-6 2e-6 -2e-6\n")
+    path.write_text("0 1e-6 0 -1e-6 0 -1e-3\n1e-6 2e-6 2e-6 -2e-6 1e-6 -1e-3\n")
     with pytest.raises(plots.PlotError, match="time columns"):
         plots.startup_currents(path)
-    path.write_text("0 1e-6 0 -1e-6\n1e-6 2e-6 1e-6 -2e-6x\n")
+    path.write_text("0 1e-6 0 -1e-6 0 -1e-3\n1e-6 2e-6 1e-6 -2e-6 2e-6 -1e-3\n")
+    with pytest.raises(plots.PlotError, match="time columns"):
+        plots.startup_currents(path)
+    path.write_text("0 1e-6 0 -1e-6 0 -1e-3\n1e-6 2e-6 1e-6 -2e-6x 1e-6 -1e-3\n")
     with pytest.raises(spice.SpiceError):
         plots.startup_currents(path)
 

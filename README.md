@@ -64,70 +64,93 @@ doc/crossings.md records them at the crossings.
 <!-- generated results: begin -->
 | row | limit | worst | where worst | source | trim | status |
 |---|---|---|---|---|---|---|
-| f0_trim_lo | -3 .. 3 % | -0.8005 | tt temp=27 sample 5 | extracted core | after | met |
-| f0_trim_hi | -3 .. 3 % | 2.167 | tt temp=27 sample 7 | extracted core | after | met |
-| f0_temp | -8 .. 8 % | -7.729 | tt temp=27 sample 1 | extracted core | after | met |
-| q | 0.6 .. 0.81 | 0.7499 | tt temp=27 sample 1 | extracted core | after | met |
-| thd | at most 1 % | 0.8297 | tt sample 8 | extracted core | after | met |
-| thd_stretch | at most 0.3 % | 0.9894 | ss_cold_rc_low | extracted core | after | missed, stretch |
-| snr | at least 58 dB | 58.88 | tt | extracted core, .noise estimate | before, code 32 | met |
-| idd | at most 2 mA | 1.34 | tt | extracted core | before, code 32 | met |
-| startup | at most 5 us | 3.052 | ss_cold | extracted core | before, code 32 | met |
-| main_tt | -5 .. 5 % | -2.993 | tt | extracted core | before, code 32 | met |
-| main | at least 35 dB | 41.52 | ss_cold | extracted core | before, code 32 | met |
-| out_pole | at least 30 MHz | 36.21 | ss_cold temp=85 | extracted core | before, code 32 | met |
-| vcm_pm | at least 45 deg | 88.28 | ff_hot | extracted core | before, code 32 | met |
-| model_f0 | -3 .. 3 % | -2.326 | ss_cold | model against the extracted core | before, code 32 | met |
-| stopband | at least 35 dB | 42.21 | ss_cold | extracted core | before, code 32 | met |
-| f0_trim_lo_corners | -3 .. 3 % | 0.5059 | ff_hot temp=27 | extracted core | after | met |
-| f0_trim_hi_corners | -3 .. 3 % | 1.567 | ss_cold temp=27 | extracted core | after | met |
-| f0_temp_corners | -8 .. 8 % | 7.143 | fs_hot_lv temp=27 | extracted core | after | met |
-| q_corners | 0.6 .. 0.81 | 0.7542 | fs_hot_lv temp=27 | extracted core | after | met |
-| thd_corners | at most 1 % | 0.9894 | ss_cold_rc_low | extracted core | after | met |
-| model_q | -0.03 .. 0.03 | 0.0265 | fs_hot_lv | model against the extracted core | before, code 32 | met |
-| model_snr | -1 .. 1 dB | -0.385 | ss_cold_rc_low | model against the extracted core | before, code 32 | met |
-| model_code | -1 .. 1 | 0.45 | ss_cold_rc_low temp=27 | model against the extracted core | after | met |
-| model_q_trimmed | -0.03 .. 0.03 | 0.0284 | ss_cold temp=27 | model against the extracted core | after | met |
+| f0_trim_lo | -3 .. 3 % | 0.7919 | tt temp=27 sample 7 | extracted core | after | met |
+| f0_trim_hi | -3 .. 3 % | 1.662 | tt temp=27 sample 8 | extracted core | after | met |
+| f0_temp | -8 .. 8 % | -3.648 | tt temp=27 sample 3 | extracted core | after | met |
+| q | 0.6 .. 0.81 | 0.7535 | tt temp=27 sample 1 | extracted core | after | met |
+| thd | at most 1 % | 0.5383 | tt sample 10 | extracted core | after | met |
+| thd_stretch | at most 0.3 % | 0.8412 | sf_cold_lv_low | extracted core | after | missed, stretch |
+| snr | at least 58 dB | 58.4 | tt | extracted core, .noise estimate | before, code 32 | met |
+| idd | at most 2 mA | 1.332 | tt | extracted core | before, code 32 | met |
+| startup | at most 5 us | 1.727 | ss_cold | extracted core | before, code 32 | met |
+| main_tt | -5 .. 5 % | 1.274 | tt | extracted core | before, code 32 | met |
+| main | at least 35 dB | 41.7 | ss_cold | extracted core | before, code 32 | met |
+| out_pole | at least 30 MHz | 36.56 | ss_cold temp=85 | extracted core | before, code 32 | met |
+| vcm_pm | at least 45 deg | 88.71 | ff_hot | extracted core | before, code 32 | met |
+| model_f0 | -3 .. 3 % | 2.125 | sf_cold_lv_low | model against the extracted core | before, code 32 | met |
+| search_lo | -3 .. 3 % | | | not built (signoff/pending) | - | not measured |
+| search_hi | -3 .. 3 % | | | not built (signoff/pending) | - | not measured |
+| search_logic | at most 0 | | | not built (signoff/pending) | - | not measured |
+| search_reset | at most 0 | | | not built (signoff/pending) | - | not measured |
+| search_routed | at most 0 | | | not built (signoff/pending) | - | not measured |
+| search_slack | at least 0 ns | | | not built (signoff/pending) | - | not measured |
+| stopband | at least 35 dB | 42.73 | ss_cold | extracted core | before, code 32 | met |
+| f0_trim_lo_corners | -3 .. 3 % | 0.7837 | ff_hot temp=27 | extracted core | after | met |
+| f0_trim_hi_corners | -3 .. 3 % | -1.481 | sf_cold_lv_low temp=27 | extracted core | after | met |
+| f0_temp_corners | -8 .. 8 % | 6.72 | fs_hot_lv temp=27 | extracted core | after | met |
+| q_corners | 0.6 .. 0.81 | 0.7595 | fs_hot_lv temp=27 | extracted core | after | met |
+| thd_corners | at most 1 % | 0.8412 | sf_cold_lv_low | extracted core | after | met |
+| model_q | -0.03 .. 0.03 | 0.0228 | ff_hot | model against the extracted core | before, code 32 | met |
+| model_snr | -1 .. 1 dB | -0.359 | sf_cold_lv_low | model against the extracted core | before, code 32 | met |
+| model_code | -1 .. 1 | -0.37 | ss_cold temp=27 | model against the extracted core | after | met |
+| model_q_trimmed | -0.03 .. 0.03 | 0.0197 | ss_cold temp=27 | model against the extracted core | after | met |
+| f0_supply | -1.5 .. 1.5 % | -0.7393 | fs_hot_lv temp=27 | extracted core | after, code trimmed at 1.80 V | met |
+| f0_temp_lo_cold_3sigma | -8 .. 8 % | -4.393 | tt temp=27, 3sigma of 30 samples | extracted core | after | met |
+| f0_temp_lo_cold_mean | -3 .. 3 % | -0.5082 | tt temp=27, mean of 30 samples | extracted core | after | met |
+| f0_temp_lo_hot_3sigma | -8 .. 8 % | -2.756 | tt temp=27, 3sigma of 30 samples | extracted core | after | met |
+| f0_temp_lo_hot_mean | -3 .. 3 % | -0.1217 | tt temp=27, mean of 30 samples | extracted core | after | met |
+| f0_temp_hi_cold_3sigma | -8 .. 8 % | -5.645 | tt temp=27, 3sigma of 30 samples | extracted core | after | met |
+| f0_temp_hi_cold_mean | -3 .. 3 % | -0.7302 | tt temp=27, mean of 30 samples | extracted core | after | met |
+| f0_temp_hi_hot_3sigma | -8 .. 8 % | 3.9 | tt temp=27, 3sigma of 30 samples | extracted core | after | met |
+| f0_temp_hi_hot_mean | -3 .. 3 % | 1.622 | tt temp=27, mean of 30 samples | extracted core | after | met |
+| startup_idd | at most 5 us | 2.907 | ss_cold | extracted core | before, code 32 | met |
 
-Generated by `python3 -m sikquad.datasheet` from `signoff run signoff/sikquad.toml --release` of this tree on 2026-12-24, which ended SIGNOFF PASS.
+Generated by `python3 -m sikquad.datasheet` from the .ci/run of commit ae88d2d in a fresh clone with an empty HOME on 2026-12-25 (its `signoff run signoff/sikquad.toml`, which ended SIGNOFF OPEN: the six rows of the on-chip trim search are not built).
 <!-- generated results: end -->
 
-The table above is from one `signoff run signoff/sikquad.toml --release` of the tree before the
-third-stage changes to the conveyor, bias and trim mirror (R11 to R17 of doc/design_review.rst);
+The table above is from the sign-off run inside one `.ci/run` of commit ae88d2d, whose circuits,
+benches and configurations this tree keeps;
 `make datasheet` rewrites it from the last whole run. The configuration's corners are tt, ss_cold
 and ff_hot of the locked limits and the crossings sf_cold_lv_low (sf, 1.71 V, -40 C, passives low,
 the worst THD of the sweep in doc/crossings.md) and fs_hot_lv (fs, 1.71 V, 85 C) added by the
-project, with ten fixed-seed mismatch
-samples at tt on the rows that have them. The conveyor and the trim mirror are simulated on their
-extraction (parasitic capacitance only); the bias, banks, signal ground, I0 line filter and load are
-schematics with wire-load estimates (signoff labels such a mixed run "on the schematic"). "After"
-means at the code that the production trim chose in that run. The SNR is an estimate from .noise.
-The datasheet (`doc/datasheet.md`) gives each row's typical figure beside its worst, and the tables
-here and there are written from the same run by `make datasheet`. The record of the other crossings
-and of codes 0 and 63 is `doc/crossings.md` (`make crossings`).
+project, with ten fixed-seed mismatch samples at tt on the rows that have them and thirty on the
+f0_temp statistics (mean, and mean +- 3 sigma, of each range at -40 and 85 C). The conveyor and the
+trim mirror are simulated on their extraction (parasitic capacitance only); the bias, banks, signal
+ground, I0 line filter and load are schematics with wire-load estimates (signoff labels such a
+mixed run "on the schematic"). "After" means at the code that the production trim chose in that
+run; f0_supply holds the code trimmed at 1.80 V at 1.71 and 1.89 V. The SNR is an estimate from
+.noise. The datasheet (`doc/datasheet.md`) gives each row's typical figure beside its worst, and
+the tables here and there are written from the same run by `make datasheet`. The record of the
+other crossings and of codes 0 and 63 is `doc/crossings.md` (`make crossings`).
 
-`signoff run --release` applies the release bars, under which an open item fails. On 2026-12-24 it
-ended SIGNOFF PASS for each configuration: `signoff/trim_mirror.toml` and `signoff/cccii.toml`
-(DRC, LVS, extraction, their own rows and layout faults) and `signoff/sikquad.toml` (every row
-above at every corner and sample, and both circuit faults caught). The stretch row thd_stretch
-(0.3%) is missed and gates nothing. `signoff/pending` holds no signoff item; it lists THD at the
-fixed code 0 at the hot and mixed crossings of `make crossings`, which no trimmed part reaches and
-which four recorded attempts did not bring under 1% (doc/failures.md).
+In that run `signoff/trim_mirror.toml` and `signoff/cccii.toml` (DRC, LVS, extraction, their own
+rows and layout faults) ended SIGNOFF PASS, and `signoff/sikquad.toml` ended SIGNOFF OPEN: every
+row above but the stretch row and the search rows was met at every corner and sample, both
+circuit faults were caught, and the six rows of
+the on-chip trim search (search_lo to search_slack), which is not built yet, are the open items of
+`signoff/pending`. The stretch row thd_stretch (0.3%) is missed and gates nothing. Beside them,
+`signoff/pending` lists THD at the fixed code 0 at the hot and mixed crossings of `make crossings`,
+which no trimmed part reaches and which four recorded attempts did not bring under 1%, and the
+shunt pairs' headroom budget at 85 C and 1.71 V, which three recorded attempts did not close
+(doc/failures.md).
 
 The production trim measures f0 at codes 16 and 48 in the low range at 27 C, fits f0 against I0
-as a power law, computes the code and checks one neighbour (`sikquad/trim.py`). The high range
-uses the same code. Rows that are not met yet, and every part not built yet, are listed with their
+as a power law, computes the code and checks one neighbour (`sikquad/trim.py`; the bench solves the
+two trim codes in one ngspice run and a code with both its neighbours in another, and the trim
+reads the neighbour it asks for). The high range uses the same code. Rows that are not met yet, and every part not built yet, are listed with their
 figures in `signoff/pending`.
 
 ## The model
 
 `sikquad/model.py` predicts f0, Q, the trim code and the output noise from scalar terms that the
-single-conveyor bench gives at each corner: Rx, alpha and beta (each with one pole), the Y port
-as R || C, the Z port as a conductance (which keeps its sign: well above the band the output
-cascodes' phase makes it slightly negative) and a capacitance, the X port's excess phase as a series inductance, and a doublet near 1.5 MHz that
-the conveyor's level shift puts into every port. The terms are taken at the trim codes 16 and 48
-and follow I0 as power laws; cc_b's come from the same bench with its I0 line filter. The banks
-enter as their simulated capacitances, the source and load as the fixture's. The command benches
+single-conveyor bench gives at each corner: Rx, alpha and beta (each with one pole), the Y port as
+R || C, the Z port as a conductance (which keeps its sign: well above the band the output
+cascodes' phase makes it slightly negative) and a capacitance, the X port's excess phase as a
+series inductance, and a doublet near 1.5 MHz that the conveyor's level shift puts into every
+port, one frequency for both codes. The terms are taken at the trim codes 16 and 48 and follow I0
+as power laws; cc_b's come from the same bench with its I0 line filter. The banks enter as their
+simulated capacitances, the source and load as the fixture's, each with the core's wire-load
+estimate on its node. The command benches
 `model` and `model_trim` print the model's figures beside the transistors' at every corner, and
 rows hold them together: model_f0 (the specification's), model_q, model_q_trimmed, model_code and
 model_snr (the project's, with the tolerances the model meets). `make montecarlo` runs 1000
@@ -181,8 +204,9 @@ make test
 
 `make test` runs the unit tests (pytest), draws the core (`make layout`) and runs `signoff run` on
 every configuration in `signoff/`: trim_mirror, cccii and sikquad. In a fresh clone with an empty
-HOME, `.ci/run` (which runs `make test`) took 15 minutes on 8 cores on 2026-12-24 and ended SIGNOFF
-PASS for all three. `make` runs the production trim
+HOME, `.ci/run` (which runs `make test`) took 25 minutes on 8 cores on 2026-12-25 (commit ae88d2d): the three
+configurations run side by side, cccii and trim_mirror ended SIGNOFF PASS and sikquad SIGNOFF OPEN
+(the trim search's rows). `make` runs the production trim
 at tt and prints f0, Q, the -3 dB frequency and THD. `make crossings` runs each block's bench at the
 crossings of the specification's ranges and at codes 0 and 63, and writes `doc/crossings.md`.
 `make montecarlo` runs the model's Monte Carlo and writes `doc/montecarlo.png`. `make datasheet`

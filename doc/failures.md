@@ -433,6 +433,19 @@ margins command read xm4 256 to 403 mV and xm5 -7 to -208 mV over the corners wi
 the spread of xm4's share over the corners fell only from 164 to 147 mV, so no length of xr1
 holds both. Not kept. Open: a bottom reference that follows the shunt's V_GS and still holds xm4's
 V_DS against Y.
+The shunt pairs' budget of 50 mV (post.SHUNT_PAIRS: xm5, xm9, xm15, xm19) at the crossings, on
+the schematic of commit ae88d2d (`signoff sim crossings/sikquad_crossings.toml margins --corner
+fs_hot_lv,ff_hot_lv_rc_low,ff_hot_lv_rc_high --samples 0 --schematic`), code 63: xm19 at the
+-50 uA peak -5.6, -9.4 and 31.1 mV, xm15 37.7 mV at ff, 1.71 V, 85 C with passives low, and xm5 at
+the +50 uA peak 17.2 mV at fs_hot_lv (xm4 48.0 mV at the other peak there).
+Attempt 2, xm20 at twice its width (12.5 um fingers): xm19 rose 35 mV (29.1, 25.6 and 65.3 mV);
+xm15 and xm5 unchanged. Not kept.
+Attempt 3, attempt 2 with xr2 at 80 um (the top step 46 mV lower): the top pair holds (the least
+of the four 77.8 and 114.8 mV at the two ff crossings), but at fs_hot_lv xm5 reads 17.7 mV and
+xm4 47.8 mV: the bottom window leaves the two 65 mV of margin together, where the budget needs
+100, and moving bottom_in gives one what it takes from the other. THD at the cold crossings with
+the shorter step was not run. Not kept. The budget stays missed at fs_hot_lv until the bottom
+mirror is changed (a reference that follows the shunt's V_GS, or a lower-V_GS shunt).
 
 ## Start-up 5.26 us at sf_cold_lv_low: the bit lines' pass switches
 Cause: make crossings read row startup at settle_us 5.26 us at sf, 1.71 V, -40 C, passives low
@@ -442,7 +455,8 @@ with a 1.1 us time constant while gate_pf had settled: each bit's gate line reac
 through xpassp (w = 1, l = 2), and bit 5's line carries 96 unit gates (about 14 pF). Faster
 cascode biases (out_bias and vpc at 3x current), the P bus filter at 1 kOhm in place of 5 kOhm,
 and the VBP and VBN filters at half their resistance changed nothing (4.54 to 4.62 us). Fix: xpassp at w = 4: the same command read 0.95 us
-at sf_cold_lv_low and 1.41 us at ss_cold.
+at sf_cold_lv_low and 1.41 us at ss_cold; make crossings of 2026-12-25 reads 1.15 us there on the
+extraction (doc/crossings.md).
 
 ## f0_supply -1.87% at fs, 27 C: the feed cascode on the reference's cascode diode
 Cause: the whole run read row f0_supply at -1.87% (high range) and -1.49% (low) at fs_hot_lv,
@@ -476,8 +490,9 @@ Sparse 1.3 with gmin stepping. Fix: KLU in every deck without .noise (the same A
 two trim codes, one for a code and both its neighbours and one for the code's other states, with
 one operating point each run and the other cases checked by their gain at 10 kHz; THD taken over
 the last of two periods in place of the last three of four (tt, ss_cold, ff_hot and
-sf_cold_lv_low read the same THD to four digits); the three configurations run side by side.
-A trim run at tt went from about 4 to 1.2 minutes.
+sf_cold_lv_low read the same THD to four digits); the three configurations run side by side;
+the model's conveyor runs cut to their three port sweeps. `.ci/run` in a fresh clone of commit
+ae88d2d then took 25 minutes.
 
 ## model_f0 3.98% at sf_cold_lv_low, high range
 Cause: with the trim mirror's replica in place, CI read model_f0 at +3.98% at sf_cold_lv_low (code
