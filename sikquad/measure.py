@@ -33,67 +33,83 @@ def _ascending(freq):
 
 # DOMINANT POLE PAIR
 
-def _fit_all_pole(freq, h, order, scale, iterations=12):
-    """Sanathanan-Koerner fit of h = b0 / (1 + a1 x + ... + a_order x^order), x = j f / scale."""
-    x = 1j * freq / scale
-    weight = np.ones(freq.size)
-    coeffs = None
-    for _ in range(iterations):
-        # h D(x) = b0  ->  b0 - h (a1 x + ... ) = h
-        columns = [np.ones(freq.size, dtype=complex)]
-        columns += [-h * x**k for k in range(1, order + 1)]
-        matrix = np.column_stack(columns) * weight[:, None]
-        target = h * weight
-        stacked = np.vstack([matrix.real, matrix.imag])
-        rhs = np.concatenate([target.real, target.imag])
-        solution, *_ = np.linalg.lstsq(stacked, rhs, rcond=None)
-        coeffs = solution
-        denominator = 1 + sum(coeffs[k] * x**k for k in range(1, order + 1))
-        weight = 1.0 / np.maximum(np.abs(denominator), 1e-12)
-    return coeffs
+# The response is fitted whole, 10 kHz to 300 MHz, as a rational function (AAA), and the pair is
+# read from its poles. A biquad times one real pole over 0.1 to 2 f0 takes the conveyors' excess
+# phase for a real pole near 11 MHz and reads the high range about 11% high, so no short model is
+# fitted to a window.
+FIT_TOLERANCE = 1e-7       # AAA's rtol, against the largest |h| of the sweep
+FIT_CHECK_TOLERANCE = 1e-9 # a second fit that must read the same pair
+FIT_AGREEMENT = 0.002      # relative, on f0 and Q between the two fits
+DOMINANCE = 0.5            # least share of the DC gain that the pair must carry
+CORNER_AGREEMENT = 0.10    # the pair's own -3 dB point against the sweep's
+CORNER_SPAN = 8.0          # the pair lies within this factor of the -3 dB point
 
 
-def _pair_from_poles(poles):
-    complex_poles = [p for p in poles if abs(p.imag) > 1e-9 * abs(p)]
-    if complex_poles:
-        pair = max(complex_poles, key=lambda p: abs(p.imag))
-        w0 = abs(pair)
-        q = w0 / (2 * abs(pair.real)) if pair.real != 0 else math.inf
-        rest = [p for p in poles if abs(p - pair) > 1e-12 * w0 and abs(p - pair.conjugate()) > 1e-12 * w0]
-        return w0, q, rest
-    real = sorted(poles, key=abs)
-    if len(real) < 2:
-        raise MeasureError("no pole pair in the fit")
-    p1, p2 = abs(real[0].real), abs(real[1].real)
-    w0 = math.sqrt(p1 * p2)
-    return w0, w0 / (p1 + p2), real[2:]
+class PolePair(tuple):
+    """(f0_hz, q, excess_delay_s, dc_gain): the dominant pair, the phase delay at f0 that the
+    rest of the response adds to it, and the gain at DC."""
+
+    def __new__(cls, f0, q, excess_delay, dc):
+        return super().__new__(cls, (f0, q, excess_delay, dc))
+
+    f0 = property(lambda self: self[0])
+    q = property(lambda self: self[1])
+    excess_delay = property(lambda self: self[2])
+    dc = property(lambda self: self[3])
 
 
-def _fit_window(freq, h, low, high):
-    keep = (freq >= low) & (freq <= high)
-    if np.count_nonzero(keep) < 8:
-        raise MeasureError(f"fewer than 8 points between {low:.4g} and {high:.4g} Hz")
-    f, g = freq[keep], h[keep]
-    scale = math.sqrt(f[0] * f[-1])
-    coeffs = _fit_all_pole(f, g, 3, scale)
-    # poles of 1 + a1 x + a2 x^2 + a3 x^3 in x, back to rad/s
-    polynomial = [coeffs[3], coeffs[2], coeffs[1], 1.0]
-    if abs(coeffs[3]) < 1e-12:
-        polynomial = polynomial[1:]
-    roots_x = np.roots(polynomial)
-    # x = j f / scale = s / (2 pi scale), so a root x_r is the pole s = 2 pi scale x_r
-    poles = [complex(r) * 2 * math.pi * scale for r in roots_x]
-    w0, q, rest = _pair_from_poles(poles)
-    real_pole_hz = min((abs(p) / (2 * math.pi) for p in rest), default=math.inf)
-    return w0 / (2 * math.pi), q, real_pole_hz, coeffs[0]
+def _rational_fit(s, h, tolerance):
+    # imported here: scipy is slow to load and only this measurement needs it
+    from scipy.interpolate import AAA
+
+    try:
+        fit = AAA(s, h, rtol=tolerance, max_terms=60)
+        poles, residues = fit.poles(), fit.residues()
+    except (ValueError, np.linalg.LinAlgError) as error:
+        raise MeasureError(f"no rational fit of the response: {error}") from error
+    miss = float(np.max(np.abs(fit(s) - h)) / np.max(np.abs(h)))
+    if not miss <= 1e3 * tolerance:
+        raise MeasureError(f"the rational fit misses the response by {miss:.2g} of its peak")
+    return fit, np.asarray(poles), np.asarray(residues)
 
 
-def pole_pair(freq, h, window=(0.1, 2.0)):
-    """f0 and Q of the dominant complex pole pair of a low-pass response.
+def _dominant_pair(poles, residues, dc, band):
+    """The pole pair that carries the most of the DC gain: a complex pair, or two real poles
+    (an overdamped pair). Only left-half-plane poles within a factor CORNER_SPAN of the -3 dB
+    point count: a fit's poles far above it can carry large residues that cancel each other."""
+    weight = np.abs(residues / poles) / abs(dc)
+    inside = (poles.real < 0) & (np.abs(poles) >= band[0]) & (np.abs(poles) <= band[1])
+    upper = inside & (poles.imag > 1e-9 * np.abs(poles))
+    real = inside & (np.abs(poles.imag) <= 1e-9 * np.abs(poles))
+    candidates = []
+    if np.any(upper):
+        best = np.argmax(np.where(upper, weight, -1))
+        # the conjugate carries the same weight
+        candidates.append((2 * weight[best], poles[best], np.conj(poles[best])))
+    order = [k for k in np.argsort(-weight) if real[k]]
+    if len(order) >= 2:
+        first, second = order[:2]
+        candidates.append((weight[first] + weight[second], poles[first], poles[second]))
+    if not candidates:
+        raise MeasureError("the fit has no pole pair inside the sweep")
+    share, p1, p2 = max(candidates, key=lambda c: c[0])
+    if share < DOMINANCE:
+        raise MeasureError(f"no dominant pole pair: the strongest carries {share:.2f} of the DC gain")
+    w0 = math.sqrt(abs(p1 * p2))
+    q = w0 / abs((p1 + p2).real)
+    return w0, q
 
-    The response is fitted as a biquad times one real pole over window[0] f0 .. window[1] f0,
-    starting from the frequency where the phase has turned by 90 degrees.
-    Returns (f0_hz, q, real_pole_hz, dc_gain).
+
+def biquad_f3db(f0, q):
+    """The -3 dB frequency of an all-pole biquad at f0 and Q."""
+    a = 1 - 1 / (2 * q * q)
+    return f0 * math.sqrt(a + math.sqrt(a * a + 1))
+
+
+def pole_pair(freq, h):
+    """f0 and Q of the dominant complex pole pair of a low-pass response, from a rational fit of
+    the whole sweep, read twice at two tolerances and checked against the sweep's -3 dB point.
+    Returns PolePair(f0_hz, q, excess_delay_s, dc_gain).
     """
     freq, h = _as_arrays(freq, h, minimum=8)
     _ascending(freq)
@@ -102,19 +118,32 @@ def pole_pair(freq, h, window=(0.1, 2.0)):
         raise MeasureError("zero response at the lowest frequency")
     if 20 * math.log10(magnitude.max() / max(magnitude.min(), 1e-300)) < 6:
         raise MeasureError("flat response: less than 6 dB of variation")
-    phase = np.unwrap(np.angle(h / h[0]))
-    below = np.nonzero(phase <= -math.pi / 2)[0]
-    if below.size == 0 or below[0] == 0:
-        raise MeasureError("the phase never turns by 90 degrees")
-    k = below[0]
-    estimate = math.exp(np.interp(-math.pi / 2, [phase[k], phase[k - 1]],
-                                  [math.log(freq[k]), math.log(freq[k - 1])]))
-    f0 = estimate
-    for _ in range(3):
-        f0, q, real_pole, dc = _fit_window(freq, h, window[0] * f0, window[1] * f0)
-        if not (freq[0] <= f0 <= freq[-1]):
-            raise MeasureError(f"fitted f0 {f0:.4g} Hz lies outside the data")
-    return f0, q, real_pole, dc
+    corner = f_3db(freq, h)
+
+    s = 2j * math.pi * freq
+    band = (max(2 * math.pi * freq[0], 2 * math.pi * corner / CORNER_SPAN),
+            min(2 * math.pi * freq[-1], 2 * math.pi * corner * CORNER_SPAN))
+    readings = []
+    for tolerance in (FIT_TOLERANCE, FIT_CHECK_TOLERANCE):
+        fit, poles, residues = _rational_fit(s, h, tolerance)
+        dc = complex(fit(np.array([0j]))[0])
+        readings.append((*_dominant_pair(poles, residues, dc, band), dc))
+    (w0, q, dc), (w0_check, q_check, _) = readings
+    if abs(w0_check / w0 - 1) > FIT_AGREEMENT or abs(q_check / q - 1) > FIT_AGREEMENT:
+        raise MeasureError(f"two fits disagree: {w0 / 2 / math.pi:.5g} Hz, Q {q:.4f} against "
+                           f"{w0_check / 2 / math.pi:.5g} Hz, Q {q_check:.4f}")
+    f0 = w0 / (2 * math.pi)
+    if not (freq[0] <= f0 <= freq[-1]):
+        raise MeasureError(f"fitted f0 {f0:.4g} Hz lies outside the data")
+    if abs(corner / biquad_f3db(f0, q) - 1) > CORNER_AGREEMENT:
+        raise MeasureError(f"the pair at {f0:.4g} Hz, Q {q:.3f} does not set the -3 dB point "
+                           f"{corner:.4g} Hz")
+
+    # what the rest of the response adds to the pair's phase at f0, as a delay
+    pair = 1 / ((1j * freq / f0) ** 2 + 1j * freq / (f0 * q) + 1)
+    rest = np.unwrap(np.angle(h / (dc.real * pair)))
+    excess = -float(np.interp(math.log(f0), np.log(freq), rest)) / w0
+    return PolePair(f0, q, excess, dc.real)
 
 
 # SIMPLE FREQUENCY-DOMAIN FIGURES

@@ -21,14 +21,63 @@ FREQ = np.geomspace(1e4, 3e8, 400)
 
 # POLE PAIR
 
+def with_poles(freq, h, *poles_hz):
+    s = 2j * np.pi * freq
+    for pole in poles_hz:
+        h = h / (1 + s / (2 * np.pi * pole))
+    return h
+
+
+def with_doublet(freq, h, pole_hz, zero_hz):
+    s = 2j * np.pi * freq
+    return h * (1 + s / (2 * np.pi * zero_hz)) / (1 + s / (2 * np.pi * pole_hz))
+
+
 @pytest.mark.parametrize("f0", [2.0e6, 8.0e6])
 @pytest.mark.parametrize("q", [0.60, 0.707, 0.81])
 def test_pole_pair_recovers_biquad_with_57mhz_pole(f0, q):
-    got_f0, got_q, real_pole, dc = measure.pole_pair(FREQ, biquad(FREQ, f0, q))
+    got_f0, got_q, delay, dc = measure.pole_pair(FREQ, biquad(FREQ, f0, q))
     assert got_f0 == pytest.approx(f0, rel=0.002)
     assert got_q == pytest.approx(q, rel=0.002)
-    assert real_pole == pytest.approx(57e6, rel=0.05)
+    # a pole at 57 MHz delays the phase at f0 by atan(f0 / 57 MHz) / w0, about 1 / (2 pi 57 MHz)
+    expected = math.atan(f0 / 57e6) / (2 * math.pi * f0)
+    assert delay == pytest.approx(expected, rel=0.02)
     assert dc == pytest.approx(-0.93, rel=0.002)
+
+
+def test_pole_pair_reads_the_pair_under_a_delay():
+    # the high range's case: a 7.30 MHz pair times 8 ns of excess delay, which a biquad times one
+    # real pole over 0.1 to 2 f0 read as 8.22 MHz
+    h = biquad(FREQ, 7.30e6, 0.700, real_pole=0) * np.exp(-2j * np.pi * FREQ * 8e-9)
+    f0, q, delay, dc = measure.pole_pair(FREQ, h)
+    assert f0 == pytest.approx(7.30e6, rel=0.002)
+    assert q == pytest.approx(0.700, rel=0.002)
+    assert delay == pytest.approx(8e-9, rel=0.01)
+    assert dc == pytest.approx(-0.93, rel=0.002)
+
+
+def test_pole_pair_reads_the_pair_under_poles_at_40_to_70_mhz():
+    h = with_poles(FREQ, biquad(FREQ, 7.30e6, 0.700, real_pole=0), 40e6, 55e6, 70e6)
+    f0, q, *_ = measure.pole_pair(FREQ, h)
+    assert f0 == pytest.approx(7.30e6, rel=0.002)
+    assert q == pytest.approx(0.700, rel=0.002)
+    # the corner is the poles' doing as well: below the pair's own 7.23 MHz
+    assert measure.f_3db(FREQ, h) < 0.99 * measure.biquad_f3db(f0, q)
+
+
+def test_pole_pair_is_not_moved_by_doublets_near_f0():
+    # the conveyors' level shift puts pole-zero doublets near 1.2 and 3.3 MHz into the response
+    h = biquad(FREQ, 2.0e6, 0.700)
+    h = with_doublet(FREQ, with_doublet(FREQ, h, 1.2e6, 1.23e6), 3.3e6, 3.25e6)
+    f0, q, *_ = measure.pole_pair(FREQ, h)
+    assert f0 == pytest.approx(2.0e6, rel=0.002)
+    assert q == pytest.approx(0.700, rel=0.002)
+
+
+def test_pole_pair_tells_f0_from_twice_f0():
+    low = measure.pole_pair(FREQ, biquad(FREQ, 2e6, 0.707))[0]
+    high = measure.pole_pair(FREQ, biquad(FREQ, 4e6, 0.707))[0]
+    assert high / low == pytest.approx(2.0, rel=0.002)
 
 
 def test_pole_pair_keeps_sign_of_gain():
@@ -36,18 +85,17 @@ def test_pole_pair_keeps_sign_of_gain():
     assert dc == pytest.approx(0.5, rel=0.002)
 
 
-def test_pole_pair_is_not_the_minus_90_degree_point():
-    # the real pole moves the -90 degree point well below f0 in the high range
-    h = biquad(FREQ, 8e6, 0.707, real_pole=30e6)
-    f0, q, *_ = measure.pole_pair(FREQ, h)
-    assert f0 == pytest.approx(8e6, rel=0.002)
-    assert q == pytest.approx(0.707, rel=0.002)
-
-
 def test_pole_pair_overdamped_pair():
     f0, q, *_ = measure.pole_pair(FREQ, biquad(FREQ, 3e6, 0.4, real_pole=0))
     assert f0 == pytest.approx(3e6, rel=0.002)
     assert q == pytest.approx(0.4, rel=0.002)
+
+
+def test_pole_pair_fails_where_no_pair_sets_the_corner():
+    # a first-order roll-off at 1 MHz with a weak pair far above it
+    h = with_poles(FREQ, biquad(FREQ, 30e6, 0.707, real_pole=0), 1e6)
+    with pytest.raises(MeasureError):
+        measure.pole_pair(FREQ, h)
 
 
 def test_pole_pair_rejects_flat_response():
@@ -69,10 +117,17 @@ def test_pole_pair_rejects_garbled_input():
 
 
 def test_pole_pair_rejects_too_short_sweep():
-    # the sweep stops before the phase turns by 90 degrees
+    # the sweep stops before the response falls by 3 dB
     freq = np.geomspace(1e4, 1e6, 100)
     with pytest.raises(MeasureError):
         measure.pole_pair(freq, biquad(freq, 2e6, 0.707))
+
+
+def test_pole_pair_rejects_noise():
+    rng = np.random.default_rng(5)
+    h = biquad(FREQ, 2e6, 0.707) * (1 + 0.2 * rng.standard_normal(FREQ.size))
+    with pytest.raises(MeasureError):
+        measure.pole_pair(FREQ, h)
 
 
 # -3 dB, ATTENUATION, SINGLE POLE
@@ -80,6 +135,27 @@ def test_pole_pair_rejects_too_short_sweep():
 def test_f3db_of_butterworth_is_f0():
     assert measure.f_3db(FREQ, biquad(FREQ, 2e6, 1 / math.sqrt(2), real_pole=0)) == \
         pytest.approx(2e6, rel=0.005)
+
+
+def test_f3db_of_biquad_and_pole():
+    # an 8 MHz Butterworth pair and a 40 MHz pole: |h|^2 = 1 / ((1 + x^4)(1 + (x f0 / 40 MHz)^2))
+    h = biquad(FREQ, 8e6, 1 / math.sqrt(2), real_pole=40e6)
+    low, high = 1e6, 8e6
+    for _ in range(100):
+        mid = math.sqrt(low * high)
+        x = mid / 8e6
+        if (1 + x ** 4) * (1 + (mid / 40e6) ** 2) < 2:
+            low = mid
+        else:
+            high = mid
+    assert measure.f_3db(FREQ, h) == pytest.approx(low, rel=0.002)
+    assert low == pytest.approx(7.84e6, rel=0.005)
+
+
+def test_biquad_f3db():
+    assert measure.biquad_f3db(2e6, 1 / math.sqrt(2)) == pytest.approx(2e6)
+    assert measure.biquad_f3db(2e6, 0.5) == pytest.approx(2e6 * math.sqrt(math.sqrt(2) - 1))
+    assert measure.biquad_f3db(2e6, 0.81) > measure.biquad_f3db(2e6, 0.60)
 
 
 def test_f3db_of_first_order():
