@@ -52,7 +52,7 @@ review-f1: layout
 # is not checked here)
 CROSSINGS := crossings/sikquad_crossings.toml
 JOBS ?= 4
-CROSSING_CORNERS := sf_cold_lv_low,ss_cold_rc_low,ff_hot_lv_rc_low,ff_hot_lv_rc_high,sf_cold_lv,fs_hot_lv
+CROSSING_CORNERS := sf_cold_lv_low,ss_cold_rc_low,ff_hot_lv_rc_low,ff_hot_lv_rc_high,ss_rc_low,sf_cold_lv,fs_hot_lv
 
 .PHONY: crossings
 crossings: layout
@@ -71,6 +71,25 @@ crossings: layout
 	  --sweep build/crossings/sweep \
 	  --drawing build/crossings/drawing_schematic build/crossings/drawing_extracted build/crossings/drawing_c build/crossings/drawing_rc \
 	  --command "make crossings"
+
+# Supply rejection at every corner of the configuration, code 32, both ranges, into doc/psrr.md
+# (generated; commit it with this rule). No row uses the psrr bench, so signoff run leaves it out.
+PSRR_CORNERS := tt,ss_cold,ff_hot,sf_cold_lv_low,fs_hot_lv
+PSRR_JOBS ?= 2
+
+.PHONY: psrr
+psrr: layout
+	rm -rf build/psrr
+	signoff sim $(CONFIG) psrr --corner $(PSRR_CORNERS) --samples 0 --out build/psrr -j $(PSRR_JOBS)
+	$(PYTHON) -m sikquad.psrr $(CONFIG) build/psrr doc/psrr.md --corners $(PSRR_CORNERS) --command "make psrr"
+
+# Core-seconds of each bench in every run folder under build/signoff (or CPUTIME_RUNS), as markdown
+# tables; each folder read where signoff left it (sikquad/cputime.py says why)
+CPUTIME_RUNS ?= $(wildcard build/signoff/*)
+
+.PHONY: cputime
+cputime:
+	$(PYTHON) -m sikquad.cputime $(if $(CPUTIME_RUNS),$(CPUTIME_RUNS),build/signoff/*)
 
 # The drawn core: klayout.db script, GDS into build/gds (never committed)
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)

@@ -119,6 +119,48 @@ def startup(folder, ramp_end=10e-6, started=1e-6):
     print(f"idd_settle_us = {measure.settle_time(time, idd, ramp_end, tolerance=0.01) * 1e6:.4f}")
 
 
+PSRR_SPOTS = ((100e3, "100k"), (1e6, "1m"), (10e6, "10m"))  # Hz, figure name
+PSRR_BAND = (1e3, 300e6)  # Hz
+
+
+def supply_gain(freq, out, supply):
+    """v(OUT, VCM) / v(VDD) in dB at the spot frequencies, and its largest value over PSRR_BAND.
+
+    Returns ({name: dB}, (worst dB, its frequency in Hz)). The gain is negative where the ripple is
+    rejected; the worst is the largest gain, the least rejection.
+    """
+    freq, out, supply = np.asarray(freq, dtype=float), np.asarray(out), np.asarray(supply)
+    if freq.ndim != 1 or freq.shape != out.shape or freq.shape != supply.shape or freq.size < 2:
+        raise measure.MeasureError("columns differ in length or hold fewer than 2 points")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise measure.MeasureError("frequencies must be positive and rise strictly")
+    if not (np.all(np.isfinite(out)) and np.all(np.isfinite(supply))):
+        raise measure.MeasureError("response holds a non-finite value")
+    low, high = PSRR_BAND
+    if freq[0] > low * (1 + 1e-9) or freq[-1] < high * (1 - 1e-9):
+        raise measure.MeasureError(f"the sweep {freq[0]:.4g} .. {freq[-1]:.4g} Hz does not cover "
+                                   f"{low:.4g} .. {high:.4g} Hz")
+    if np.any(np.abs(supply) == 0):
+        raise measure.MeasureError("the supply's ripple is zero at some frequency")
+    gain = out / supply
+    spots = {name: 20 * math.log10(abs(_at(freq, gain, f))) for f, name in PSRR_SPOTS}
+    inside = (freq >= low * (1 - 1e-9)) & (freq <= high * (1 + 1e-9))
+    db = 20 * np.log10(np.maximum(np.abs(gain[inside]), 1e-300))
+    worst = int(np.argmax(db))
+    return spots, (float(db[worst]), float(freq[inside][worst]))
+
+
+def psrr(folder):
+    # v(OUT, VCM) and v(VDD) of each range, gains in dB (negative: the ripple is rejected)
+    for name, file in (("lo", "psrr_ac.txt"), ("hi", "psrr_ac_hi.txt")):
+        freq, (out, supply) = spice.complex_columns(spice.read_table(folder / file, 8), 2)
+        spots, (worst_db, worst_hz) = supply_gain(freq, out, supply)
+        for spot, value in spots.items():
+            print(f"psrr_{spot}_db_{name} = {value:.3f}")
+        print(f"psrr_worst_db_{name} = {worst_db:.3f}")
+        print(f"psrr_worst_mhz_{name} = {worst_hz / 1e6:.4f}")
+
+
 ZVCM_FREQUENCY = 20e6  # Hz
 
 
@@ -208,7 +250,8 @@ def margins(folder):
     print(f"shunt_margin_mv = {least * 1e3:.1f}")
 
 
-BENCHES = {"conveyor": conveyor, "margins": margins, "lpf": lpf, "noise": noise, "startup": startup, "stability": stability}
+BENCHES = {"conveyor": conveyor, "margins": margins, "lpf": lpf, "noise": noise, "startup": startup, "stability": stability,
+           "psrr": psrr}
 
 
 def main(argv):

@@ -148,3 +148,34 @@ def test_run_at_one_temperature_is_found_and_two_fail(tmp_path):
         crossings.run_folders([str(tmp_path)], "trim", "fs_hot_lv")
     with pytest.raises(crossings.CrossingsError):
         crossings.run_folders([str(tmp_path)], "trim", "sf_cold_lv")
+
+
+def test_ss_with_passives_low_at_27_c_is_recorded_as_a_crossing(tmp_path):
+    # slow transistors, passives low, 1.80 V, 27 C: a trimmed state, so code 0 is judged there
+    runs = tmp_path / "runs"
+    shutil.copytree(CASE / "runs/spec/thd_code0/fs_hot_lv", runs / "spec/thd_code0/ss_rc_low")
+    (tmp_path / "config.toml").write_text(
+        f'include = "{CASE}/case.limits.toml"\n\n[[corner]]\nname = "ss_rc_low"\nprocess = "ss"\n'
+        'vdd = 1.80\ntemp = 27\nres = "low"\ncap = "low"\n')
+    corners, rows = crossings.read_config(tmp_path / "config.toml")
+    assert crossings.untrimmed_corners(corners) == []
+    found, failures = crossings.collect(corners, rows, [str(runs)])
+    thd = [e for e in found if e.bench == "thd_code0" and e.figure == "thd_pct"]
+    assert len(thd) == 1 and thd[0].missed and thd[0].status == "MISSED: 1.62"
+    assert ("ss_rc_low", "trim", "no run of trim at ss_rc_low") in failures
+    text = crossings.document(corners, found, failures, "make crossings", "config.toml",
+                              datetime.datetime(2026, 1, 2, tzinfo=datetime.timezone.utc))
+    assert "| ss_rc_low | ss | 1.8 V | 27 C | low |" in text
+    assert "- ss_rc_low, thd_code0: row thd at code 0, thd_pct = 1.62, 0.93 (<= 1 %)" in text
+    assert "## ss_rc_low" in text
+
+
+def test_makefile_runs_every_crossing_of_the_configuration():
+    corners, _ = crossings.read_config("crossings/sikquad_crossings.toml")
+    crossing = [c for c in corners if not c.locked]
+    assert ("ss_rc_low", "ss", 1.80, 27.0, "low") in [(c.name, c.process, c.vdd, c.temp, c.passives)
+                                                        for c in crossing]
+    line = [text for text in pathlib.Path("Makefile").read_text().splitlines()
+            if text.startswith("CROSSING_CORNERS :=")]
+    assert len(line) == 1
+    assert sorted(line[0].split(":=")[1].strip().split(",")) == sorted(c.name for c in crossing)

@@ -269,3 +269,96 @@ def test_margins_missing_or_garbled_fail(tmp_path):
     (tmp_path / "margins_c32.txt").write_text("1 2 3\n")
     with pytest.raises(spice.SpiceError):
         post.margins(tmp_path)
+
+
+# PSRR: v(OUT, VCM) / v(VDD), in dB
+
+def supply_path(s, floor=0.002, zero=500e3, pole=100e6):
+    """A ripple path that rises from -54 dB above a zero at 500 kHz."""
+    return floor * (1 + s / (2 * np.pi * zero)) / (1 + s / (2 * np.pi * pole))
+
+
+def supply_db(response, freq):
+    return 20 * np.log10(abs(response(2j * np.pi * freq)))
+
+
+def write_psrr(folder, out, supply, out_hi, supply_hi):
+    write_ac(folder / "psrr_ac.txt", FREQ_PSRR, out, supply)
+    write_ac(folder / "psrr_ac_hi.txt", FREQ_PSRR, out_hi, supply_hi)
+
+
+FREQ_PSRR = np.geomspace(1e3, 3e8, 451)
+S_PSRR = 2j * np.pi * FREQ_PSRR
+
+
+def test_psrr_known_gains_per_range(tmp_path, capsys):
+    # the supply's ripple is 0.5 at 30 degrees, not 1: the gain is the ratio, not v(OUT, VCM) alone
+    supply = 0.5 * np.exp(1j * np.pi / 6) * np.ones(FREQ_PSRR.size)
+    low = lambda s: supply_path(s)
+    high = lambda s: supply_path(s, floor=0.001, zero=2e6)
+    write_psrr(tmp_path, low(S_PSRR) * supply, supply, high(S_PSRR) * supply, supply)
+    post.psrr(tmp_path)
+    got = figures(capsys)
+    for name, response in (("lo", low), ("hi", high)):
+        for freq, spot in ((100e3, "100k"), (1e6, "1m"), (10e6, "10m")):
+            assert got[f"psrr_{spot}_db_{name}"] == [pytest.approx(supply_db(response, freq), abs=0.05)]
+        # rising to the pole and flat above it: the worst is at the band's end, 300 MHz
+        assert got[f"psrr_worst_db_{name}"] == [pytest.approx(supply_db(response, 300e6), abs=0.01)]
+        assert got[f"psrr_worst_mhz_{name}"] == [pytest.approx(300.0, rel=1e-6)]
+    assert got["psrr_100k_db_lo"][0] == pytest.approx(-53.8, abs=0.1)
+    assert got["psrr_1m_db_hi"][0] == pytest.approx(-59.0, abs=0.1)
+    assert got["psrr_10m_db_lo"][0] == pytest.approx(-28.0, abs=0.1)
+
+
+@pytest.mark.parametrize("first, second", [(0.04, 0.02), (0.02, 0.04)])
+def test_psrr_worst_is_the_least_rejection_in_either_order(tmp_path, capsys, first, second):
+    def response(s):
+        peaks = 0
+        for peak, centre in ((first, 20e6), (second, 120e6)):
+            x = s / (2 * np.pi * centre)
+            peaks = peaks + peak * (x / 10) / (1 + x / 10 + x**2)
+        return supply_path(s, zero=1e9) + peaks
+
+    ones = np.ones(FREQ_PSRR.size, dtype=complex)
+    write_psrr(tmp_path, response(S_PSRR), ones, response(S_PSRR), ones)
+    post.psrr(tmp_path)
+    got = figures(capsys)
+    assert got["psrr_worst_mhz_lo"][0] == pytest.approx(20 if first > second else 120, rel=0.03)
+    assert got["psrr_worst_db_lo"][0] == pytest.approx(20 * np.log10(max(first, second)), abs=0.3)
+    assert got["psrr_worst_db_lo"][0] < 0
+
+
+def test_psrr_missing_or_garbled_tables_fail(tmp_path):
+    with pytest.raises(spice.SpiceError, match="psrr_ac.txt"):
+        post.psrr(tmp_path)
+    ones = np.ones(FREQ_PSRR.size, dtype=complex)
+    write_ac(tmp_path / "psrr_ac.txt", FREQ_PSRR, supply_path(S_PSRR), ones)
+    with pytest.raises(spice.SpiceError, match="psrr_ac_hi.txt"):
+        post.psrr(tmp_path)
+    (tmp_path / "psrr_ac_hi.txt").write_text("1e3 0.002 1e3 0.0 1e3 x 1e3 0.0\n")
+    with pytest.raises(spice.SpiceError):
+        post.psrr(tmp_path)
+    # one vector only: the supply's columns are missing
+    write_ac(tmp_path / "psrr_ac_hi.txt", FREQ_PSRR, supply_path(S_PSRR))
+    with pytest.raises(spice.SpiceError):
+        post.psrr(tmp_path)
+
+
+def test_psrr_needs_the_whole_band_and_a_ripple():
+    ones = np.ones(FREQ_PSRR.size, dtype=complex)
+    h = supply_path(S_PSRR)
+    short = FREQ_PSRR < 200e6
+    with pytest.raises(measure.MeasureError):
+        post.supply_gain(FREQ_PSRR[short], h[short], ones[short])
+    late = FREQ_PSRR > 2e3
+    with pytest.raises(measure.MeasureError):
+        post.supply_gain(FREQ_PSRR[late], h[late], ones[late])
+    with pytest.raises(measure.MeasureError):
+        post.supply_gain(FREQ_PSRR, h, np.where(FREQ_PSRR > 1e6, 0, ones))
+    with pytest.raises(measure.MeasureError):
+        post.supply_gain(FREQ_PSRR, h[:-1], ones)
+
+
+def test_psrr_command_fails_without_tables(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "psrr"]) == 1

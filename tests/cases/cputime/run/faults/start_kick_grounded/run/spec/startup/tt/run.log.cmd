@@ -1,0 +1,1 @@
+cd run/spec/startup/tt && stdbuf -oL ngspice -b run.sp

@@ -1,0 +1,1 @@
+cd run/spec/lpf/tt && stdbuf -oL ngspice -b run/spec/lpf/tt/run.sp

@@ -508,3 +508,13 @@ load; the conveyor bench's I0 lines carry cc_a's wire load (45 fF); one doublet 
 codes (it is the level shift's R and C). `signoff sim signoff/sikquad.toml model model_trim` at the
 five corners then read model_f0 from -1.15 to +2.12% (sf_cold_lv_low), model_q within 0.023 and
 model_code within 0.37.
+
+## f0_trim_hi -10.4% at ss with passives low, 1.80 V, 27 C (open)
+Cause: the new crossing ss_rc_low (design review R21), run once with `signoff sim
+crossings/sikquad_crossings.toml trim --corner ss_rc_low --samples 0 -j 2` on the pole-pair
+measurement of commit ae35881: the trim chose code 18, the low range read -0.48% and the high range
+-10.41% (f0_trim_hi_corners, limit 3%), and the high range's f0_temp -11.66% at -40 C and -10.37% at
+85 C (limit 8%); Q 0.696 to 0.703. The high range's banks were sized to the old fit's range ratio
+(4.02) where the true ratio is about 3.675 (design review R18), so the whole high range sits about
+10% under 8 MHz here, as at the locked corners. Fix: not made here; R18's fix, the high range's
+banks re-sized to the true ratio, is the open item. `make crossings` now records this case.
