@@ -2,8 +2,8 @@
 
 python3 -m sikquad.datasheet SPEC_FOLDER DATASHEET.md [--run TEXT] [--readme README.md]
 
-SPEC_FOLDER is the run's spec/ folder (values.csv, and spec/model/CORNER/command.log for the model's
-parameters). The tables between the datasheet's 'generated' markers are replaced; the rest of the
+SPEC_FOLDER is the run's spec/ folder (values.csv, spec/model/CORNER/command.log for the model's
+parameters, spec/trim/CORNER_temp_27/command.log for the trimmed part's corner beside its f0). The tables between the datasheet's 'generated' markers are replaced; the rest of the
 file is left as it is.
 """
 
@@ -227,21 +227,44 @@ def parameter_table(parameters):
 
 
 def prediction_table(spec_folder):
-    """The model's f0, Q, trim code and SNR beside the transistors', each corner."""
-    lines = ["| corner | f0 RANGE 0, model / transistors (MHz) | f0 RANGE 1 (MHz) | Q RANGE 0, code 32 | "
-             "Q RANGE 1, code 32 | trim code at 27 C, model / transistors | SNR, model / transistors (dB) |",
-             "|---|---|---|---|---|---|---|"]
+    """The model's f0, -3 dB frequency, Q, trim code and SNR beside the transistors', each corner."""
+    lines = ["| corner | f0 RANGE 0, model / transistors (MHz) | f0 RANGE 1 (MHz) | -3 dB RANGE 0 (MHz) | "
+             "-3 dB RANGE 1 (MHz) | Q RANGE 0, code 32 | Q RANGE 1, code 32 | trim code at 27 C, model / transistors | "
+             "SNR, model / transistors (dB) |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for corner in CORNER_ORDER:
         mid = _log_figures(pathlib.Path(spec_folder) / "model" / corner / "command.log")
         trimmed = _log_figures(pathlib.Path(spec_folder) / "model_trim" / f"{corner}_temp_27" / "command.log")
         try:
             cells = [f"{mid[f'f0_model_mhz_{n}'][0]:.4f} / {mid[f'f0_transistors_mhz_{n}'][0]:.4f}" for n in ("lo", "hi")]
+            cells += [f"{mid[f'corner_model_mhz_{n}'][0]:.4f} / {mid[f'corner_transistors_mhz_{n}'][0]:.4f}"
+                      for n in ("lo", "hi")]
             cells += [f"{mid[f'q_model_{n}'][0]:.3f} / {mid[f'q_transistors_{n}'][0]:.3f}" for n in ("lo", "hi")]
             cells.append(f"{trimmed['code_exact_model'][0]:.2f} / {trimmed['code_exact_transistors'][0]:.2f} "
                          f"({trimmed['code_transistors'][0]:.0f} chosen)")
             cells.append(f"{mid['snr_model_db'][0]:.2f} / {mid['snr_transistors_db'][0]:.2f}")
         except KeyError as error:
             raise DatasheetError(f"{corner}: the model's logs lack {error}") from error
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def corner_table(spec_folder):
+    """The trimmed part's -3 dB frequency beside its pole pair's f0 and Q in both ranges, and the
+    range ratio, each corner at 27 C, from the trim bench's logs."""
+    lines = ["| corner | code | RANGE 0: f0 / -3 dB (MHz) | Q | -3 dB from 2.0 MHz (%) | "
+             "RANGE 1: f0 / -3 dB (MHz) | Q | -3 dB from 8.0 MHz (%) | f0_hi / (4 f0_lo) - 1 at 16, 48, trimmed (%) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for corner in CORNER_ORDER:
+        log = _log_figures(pathlib.Path(spec_folder) / "trim" / f"{corner}_temp_27" / "command.log")
+        try:
+            cells = [f"{log['code'][0]:.0f}"]
+            for name in ("lo", "hi"):
+                cells += [f"{log[f'f0_{name}_mhz'][0]:.4f} / {log[f'corner_{name}_mhz'][0]:.4f}",
+                          f"{log[f'q_{name}'][0]:.3f}", f"{log[f'corner_{name}_err_pct'][0]:+.2f}"]
+            cells.append(", ".join(f"{log[f'ratio_{at}_pct'][0]:+.2f}" for at in ("c16", "c48", "trimmed")))
+        except (KeyError, IndexError) as error:
+            raise DatasheetError(f"{corner}: the trim bench's log lacks {error}") from error
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
@@ -271,6 +294,7 @@ def main(argv=None):
         text = replace_block(path.read_text(), "rows", electrical + note)
         text = replace_block(text, "model parameters", parameters + note)
         text = replace_block(text, "model predictions", prediction_table(spec_folder) + note)
+        text = replace_block(text, "corner and f0", corner_table(spec_folder) + note)
         path.write_text(text)
         if arguments.readme:
             readme = pathlib.Path(arguments.readme)

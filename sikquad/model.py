@@ -235,6 +235,13 @@ def output_noise(freq, filt, code, high_range):
     return density
 
 
+def reading(filt, code, high_range, freq=None):
+    """f0 and Q of the modelled response's dominant pole pair and its -3 dB frequency, read as the
+    benches read the transistors' (trim.Reading)."""
+    freq = sweep() if freq is None else freq
+    return trim.read_response(freq, response(freq, filt, code, high_range))
+
+
 def f0_q(filt, code, high_range, freq=None):
     freq = sweep() if freq is None else freq
     f0, q, _, _ = measure.pole_pair(freq, response(freq, filt, code, high_range))
@@ -242,8 +249,10 @@ def f0_q(filt, code, high_range, freq=None):
 
 
 def trimmed_code(filt):
-    """The production trim (codes 16 and 48, then the nearer neighbour) on the modelled f0."""
-    return trim.production_trim(lambda code: f0_q(filt, code, False)[0])
+    """The production trim on the modelled f0: codes 16 and 48, then the code or its neighbour,
+    whichever has the smaller worse error of the two ranges."""
+    return trim.production_trim(lambda code: f0_q(filt, code, False)[0],
+                                measure_f0_high=lambda code: f0_q(filt, code, True)[0])
 
 
 def snr_db(filt, code=NOISE_CODE, high_range=NOISE_HIGH_RANGE):
@@ -692,26 +701,29 @@ def _transistor_snr(setup):
     return post.noise_figures(setup.workdir)["snr_db"]
 
 
-def _filter_pole_pairs(setup, code):
-    """f0 and Q of the transistor filter at the corner at a code, both ranges in one run."""
+def _filter_readings(setup, code):
+    """f0, Q and corner of the transistor filter at the corner at a code, both ranges in one run."""
     cases = [filterbench.Case(f"filter_{'hi' if high else 'lo'}_c{code}", code, high, setup.temp)
              for high in (False, True)]
-    found = trim.pole_pairs(setup, cases, f"filter_c{code}")
+    found = trim.readings(setup, cases, f"filter_c{code}")
     return [found[case.tag] for case in cases]
 
 
 def compare_mid_code(setup, filt):
-    """f0 and Q at code 32 in both ranges and the SNR in the noise bench's state."""
-    transistors = _filter_pole_pairs(setup, REFERENCE_CODE)
+    """f0, Q and the -3 dB frequency at code 32 in both ranges, and the SNR in the noise bench's
+    state."""
+    transistors = _filter_readings(setup, REFERENCE_CODE)
     for high, name in ((False, "lo"), (True, "hi")):
-        f0_model, q_model = f0_q(filt, REFERENCE_CODE, high)
-        f0_transistors, q_transistors = transistors[high]
-        print(f"f0_model_mhz_{name} = {f0_model / 1e6:.5f}")
-        print(f"f0_transistors_mhz_{name} = {f0_transistors / 1e6:.5f}")
-        print(f"f0_err_pct = {100 * (f0_model / f0_transistors - 1):.4f}")
-        print(f"q_model_{name} = {q_model:.4f}")
-        print(f"q_transistors_{name} = {q_transistors:.4f}")
-        print(f"q_err = {q_model - q_transistors:.4f}")
+        model, real = reading(filt, REFERENCE_CODE, high), transistors[high]
+        print(f"f0_model_mhz_{name} = {model.f0 / 1e6:.5f}")
+        print(f"f0_transistors_mhz_{name} = {real.f0 / 1e6:.5f}")
+        print(f"f0_err_pct = {100 * (model.f0 / real.f0 - 1):.4f}")
+        print(f"q_model_{name} = {model.q:.4f}")
+        print(f"q_transistors_{name} = {real.q:.4f}")
+        print(f"q_err = {model.q - real.q:.4f}")
+        print(f"corner_model_mhz_{name} = {model.corner / 1e6:.5f}")
+        print(f"corner_transistors_mhz_{name} = {real.corner / 1e6:.5f}")
+        print(f"corner_err_pct = {100 * (model.corner / real.corner - 1):.4f}")
     snr_model, noise_rms = snr_db(filt)
     snr_transistors = _transistor_snr(setup)
     print(f"noise_model_uv_rms = {noise_rms * 1e6:.3f}")
@@ -731,13 +743,11 @@ def compare_trim(setup, filt):
 
     The codes are compared unrounded, from the procedure's two-point fit, so that the comparison
     holds where the model's code falls just outside 0..63."""
-    low_range = trim.LowRange(setup, setup.temp)
+    result, ranges = trim.trimmed(setup, setup.temp)
     exact_model = fitted_code(lambda code: f0_q(filt, code, False)[0])
-    exact_transistors = fitted_code(low_range)
-    code_transistors = trim.production_trim(low_range).code
-    transistors = {False: (low_range(code_transistors), low_range.q(code_transistors)),
-                   True: trim.pole_pairs(setup, [filterbench.Case("filter_hi_trimmed", code_transistors, True,
-                                                                   setup.temp)], "filter_hi_trimmed")["filter_hi_trimmed"]}
+    exact_transistors = fitted_code(ranges)
+    code_transistors = result.code
+    transistors = {high: ranges.reading(code_transistors, high) for high in (False, True)}
     try:
         print(f"code_model = {trimmed_code(filt).code}")
     except trim.TrimError as error:

@@ -88,7 +88,7 @@ def main(argv=None):
 
         # trimmed at 27 C as in production, then run at the corner's temperature
         if arguments.code is None:
-            code = trim.production_trim(trim.LowRange(setup)).code
+            code = trim.trimmed(setup)[0].code
         else:
             code = arguments.code
         print(f"code = {code}")

@@ -35,19 +35,18 @@ def main():
         setup = filterbench.Setup.from_environment()
         at = {vdd: dataclasses.replace(setup, vdd=vdd) for vdd in (TRIM_SUPPLY, *SUPPLY_ENDS)}
 
-        result = trim.production_trim(trim.LowRange(at[TRIM_SUPPLY], setup.temp))
+        # the production trim at 1.80 V, both ranges weighed, as the trim bench does
+        result, _ = trim.trimmed(at[TRIM_SUPPLY], setup.temp)
         print(f"code = {result.code}")
         print(f"f0_lo_err_pct = {trim.error_pct(result.f0, F0_LOW):.4f}")
-        # the other supplies and the high range at the code, in one run
+        # the other supplies at the code, both ranges, in one run
         cases = [filterbench.Case(f"{'hi' if high else 'lo'}_{vdd:.2f}v", result.code, high, setup.temp, vdd)
-                 for high in (False, True) for vdd in at if high or vdd != TRIM_SUPPLY]
+                 for high in (False, True) for vdd in SUPPLY_ENDS]
         found = trim.pole_pairs(at[TRIM_SUPPLY], cases, "at_code")
         for high in (False, True):
             name = "hi" if high else "lo"
-            f0 = {TRIM_SUPPLY: result.f0} if not high else {}
-            for vdd in at:
-                if vdd not in f0:
-                    f0[vdd] = found[f"{name}_{vdd:.2f}v"][0]
+            f0 = {TRIM_SUPPLY: result.f0_high if high else result.f0}
+            f0.update({vdd: found[f"{name}_{vdd:.2f}v"][0] for vdd in SUPPLY_ENDS})
             for vdd, error in supply_errors(f0).items():
                 print(f"f0_supply_{name}_{int(round(vdd * 100))}_pct = {error:.4f}")
                 print(f"f0_supply_err_pct = {error:.4f}")

@@ -105,7 +105,7 @@ def test_given_code_skips_the_trim(monkeypatch, capsys):
 def test_without_code_the_trim_runs(monkeypatch, capsys):
     status, bench, got = run_main(monkeypatch, capsys, [])
     assert status == 0
-    assert bench.ac_codes[:2] == [16, 48]
+    assert bench.ac_codes[:4] == [16, 16, 48, 48]   # both ranges at the trim codes
     assert bench.sine_codes == [got["code"][0]] * 2
     assert math.isclose(got["code"][0], 32, abs_tol=1)
 
@@ -165,7 +165,7 @@ def test_amplitude_sweep_prints_one_figure_per_amplitude(monkeypatch, capsys):
 def test_amplitude_sweep_after_the_trim(monkeypatch, capsys):
     status, bench, got, _ = run_sweep(monkeypatch, capsys, ["--amplitudes", "50"])
     assert status == 0
-    assert bench.ac_codes[:2] == [16, 48]
+    assert bench.ac_codes[:4] == [16, 16, 48, 48]   # both ranges at the trim codes
     assert [code for _, code, _, _ in bench.sines] == [int(float(got["code"]))] * 2
     assert float(got["thd_pct_lo_50ua"]) == pytest.approx(1.0, rel=1e-3)
 
