@@ -4,8 +4,9 @@ import math
 import numpy as np
 import pytest
 
-from sikquad import measure, model, spice
+from sikquad import measure, model, spice, trim
 from sikquad.design import F0_HIGH, F0_LOW, N0
+from support import figures
 
 R = 1.75e3
 C1, C2 = 32e-12, 64e-12
@@ -301,3 +302,56 @@ def test_fit_conveyor_codes_takes_one_doublet_for_both_codes():
     assert [pair[0].fd for pair in fitted] == pytest.approx([1.2e6, 1.2e6], rel=1e-6)
     assert fitted[0][0].rx == pytest.approx(2400.0, rel=2e-3)
     assert fitted[1][1].rx == pytest.approx(1450.0, rel=2e-3)
+
+
+# THE CORNER: the -3 dB frequency of the modelled response, read as the benches read it
+
+@pytest.mark.parametrize("c1_scale, ratio", [(1.0, 1.0), (0.8, 0.8836), (1.3, 1.1211)])
+def test_the_corner_is_the_pair_s_own_without_other_poles(c1_scale, ratio):
+    # no source capacitance and no load capacitance: the response is the biquad alone
+    filt = biquad(c1=(C1 * c1_scale, C1 * c1_scale / 4), cs=1e-18, cl=1e-18)
+    for high in (False, True):
+        found = model.reading(filt, 32, high)
+        q = math.sqrt(c1_scale * C1 / C2)
+        assert found.q == pytest.approx(q, rel=0.002)
+        assert found.corner == pytest.approx(measure.biquad_f3db(found.f0, q), rel=0.002)
+        # Q 0.632 puts the corner 11.6% under f0, Q 0.806 12.1% over it
+        assert found.corner / found.f0 == pytest.approx(ratio, rel=0.003)
+
+
+def test_the_source_capacitance_pulls_the_corner_down_in_the_high_range():
+    plain = model.reading(biquad(cs=1e-18), 32, True)
+    loaded = model.reading(biquad(cs=4e-12), 32, True)
+    # (R || Rs) Cs = 6.4 ns: a pole near 25 MHz that takes about 2% of an 8 MHz corner
+    assert loaded.corner < plain.corner * 0.99
+    assert loaded.corner > plain.corner * 0.95
+
+
+def test_compare_mid_code_prints_the_corner_against_the_transistors(monkeypatch, capsys):
+    filt = biquad()
+
+    def transistors(setup, code):
+        # the transistors' corner 2% over the model's, f0 and Q the same
+        return [trim.Reading(f.f0, f.q, f.corner * 1.02) for f in (model.reading(filt, code, high)
+                                                                   for high in (False, True))]
+
+    monkeypatch.setattr(model, "_filter_readings", transistors)
+    monkeypatch.setattr(model, "_transistor_snr", lambda setup: 58.0)
+    model.compare_mid_code(None, filt)
+    found = figures(capsys)
+    assert found["corner_err_pct"] == pytest.approx([100 * (1 / 1.02 - 1)] * 2, rel=1e-3)
+    assert found["f0_err_pct"] == pytest.approx([0.0, 0.0], abs=1e-4)
+    # the high range's corner a little under 4 times the low range's: the source's pole
+    assert 3.8 < found["corner_model_mhz_hi"][0] / found["corner_model_mhz_lo"][0] < 4.0
+    assert found["corner_transistors_mhz_lo"][0] == pytest.approx(1.02 * found["corner_model_mhz_lo"][0], rel=1e-4)
+
+
+def test_the_model_s_trim_weighs_the_high_range():
+    # the high range's banks 10% large: it reads 5% under 4 f_lo at every code
+    base = centred(1.0)
+    filt = dataclasses.replace(base, c1=(base.c1[0], base.c1[1] * 1.1), c2=(base.c2[0], base.c2[1] * 1.1))
+    both = model.trimmed_code(filt)
+    low_alone = trim.production_trim(lambda code: model.f0_q(filt, code, False)[0])
+    assert both.f0_high == pytest.approx(model.f0_q(filt, both.code, True)[0], rel=1e-9)
+    assert both.code >= low_alone.code
+    assert abs(both.code - low_alone.code) <= 1

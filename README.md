@@ -136,8 +136,12 @@ shunt pairs' headroom budget at 85 C and 1.71 V, which three recorded attempts d
 
 The production trim measures f0 at codes 16 and 48 in the low range at 27 C, fits f0 against I0
 as a power law, computes the code and checks one neighbour (`sikquad/trim.py`; the bench solves the
-two trim codes in one ngspice run and a code with both its neighbours in another, and the trim
-reads the neighbour it asks for). The high range uses the same code. Rows that are not met yet, and every part not built yet, are listed with their
+two trim codes in one ngspice run and a code with both its neighbours in another, each in both
+ranges, and the trim reads the neighbour it asks for). Of the code and its neighbour it keeps the
+one whose worse range error, max(|f0_lo err|, |f0_hi err|), is smaller; the high range uses the
+same code. The trim bench prints the -3 dB frequency of I_out beside f0 and Q in both ranges, and
+the range ratio f0_hi / (4 f0_lo) - 1 at codes 16 and 48 and at the trimmed code (rows corner_lo,
+corner_hi, corner_f0, q_hi_trimmed and ratio). Rows that are not met yet, and every part not built yet, are listed with their
 figures in `signoff/pending`.
 
 ## The model
@@ -152,8 +156,8 @@ as power laws; cc_b's come from the same bench with its I0 line filter. The bank
 simulated capacitances, the source and load as the fixture's, each with the core's wire-load
 estimate on its node. The command benches
 `model` and `model_trim` print the model's figures beside the transistors' at every corner, and
-rows hold them together: model_f0 (the specification's), model_q, model_q_trimmed, model_code and
-model_snr (the project's, with the tolerances the model meets). `make montecarlo` runs 1000
+rows hold them together: model_f0 (the specification's), model_q, model_q_trimmed, model_code,
+model_snr and model_corner (the project's; model_corner holds the model's -3 dB frequency at code 32). `make montecarlo` runs 1000
 fixed-seed draws of the untrimmed f0 at tt on the model, with the Rx spread taken from 30 samples of
 the conveyor bench and the kit's MIM matching, and compares them with the ten transistor samples;
 the datasheet gives the figures and the histogram.
