@@ -75,8 +75,8 @@ def netlist_sources(folder, bench):
 
 
 def source_text(sources):
-    extracted = [cell for cell, drawn in sources.items() if drawn]
-    schematic = [cell for cell, drawn in sources.items() if not drawn]
+    extracted = sorted(cell for cell, drawn in sources.items() if drawn)
+    schematic = sorted(cell for cell, drawn in sources.items() if not drawn)
     parts = []
     if extracted:
         parts.append(f"{', '.join(extracted)} from {'its' if len(extracted) == 1 else 'their'} extraction")

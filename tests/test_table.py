@@ -69,6 +69,8 @@ def test_netlist_sources(tmp_path):
     assert sources == {"cccii": True, "trim_mirror": True, "bias": False, "rload": False}
     assert table.source_text(sources) == ("cccii, trim_mirror from their extraction; "
                                           "bias, rload from their schematic")
+    # in any order, the same text: benches with the same cells share one line
+    assert table.source_text(dict(reversed(list(sources.items())))) == table.source_text(sources)
     assert table.source_text({"bias": False}) == "bias from its schematic"
 
 

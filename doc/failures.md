@@ -508,3 +508,21 @@ load; the conveyor bench's I0 lines carry cc_a's wire load (45 fF); one doublet 
 codes (it is the level shift's R and C). `signoff sim signoff/sikquad.toml model model_trim` at the
 five corners then read model_f0 from -1.15 to +2.12% (sf_cold_lv_low), model_q within 0.023 and
 model_code within 0.37.
+
+## The corner after trim: corner_hi, ratio and corner_f0 missed (design review R18, R21, P1)
+Cause: the first runs of the rows on the -3 dB frequency and the range ratio
+(`signoff sim signoff/sikquad.toml trim --corner tt,ss_cold,ff_hot,sf_cold_lv_low,fs_hot_lv
+--samples 0`) read, after trim at 27 C, corner_hi from -9.13% (tt) to -11.49% (sf_cold_lv_low)
+against 8.0 MHz and ratio from -7.93% (tt, code 48) to -9.69% (sf_cold_lv_low, code 16): the high
+range's banks were sized to the old fit's ratio f_hi / f_lo of 4.02, where the true ratio is 3.6
+to 3.7. Between codes 16 and 48 the ratio moves 0.48 (sf_cold_lv_low) to 0.95 points (ss_cold), and
+over the five corners it spans 1.77 points, so the 2-point window of the ratio row leaves almost no
+room for centring. corner_f0 reads -1.53% (ff_hot) to -2.62% (ss_cold) in the high range, with the
+high range's Q after trim at 0.692 to 0.703: a biquad at Q 0.700 puts its -3 dB point 1.0% under
+f0, and the poles above the band (the conveyors' current-gain poles, the source's) take the rest.
+The low range holds: corner_lo 0.26 to 1.97%, corner_f0 -0.44 to +0.98%. With the high range 7 to
+9% low, the neighbour check that weighs both ranges keeps the code above the low range's own choice
+at tt (33 in place of 32: low range +0.82%, high range -7.36%). Fix: the high range's banks re-sized
+to the true ratio, with the ratio's code slope and corner spread budgeted inside the 2 points;
+the high range's Q set near 0.71 and the excess poles cut (cc_a's I0-line capacitance) so that the
+corner sits within 1.5% of f0. Not in this tree yet: the rows stay missed until then.
