@@ -35,6 +35,8 @@ BENCHES = {
     "search_logic": ("not built (signoff/pending)", "-"),
     "search_flow": ("not built (signoff/pending)", "-"),
 }
+# rows whose trim state is not their bench's
+ROW_TRIM_STATE = {"ratio": "codes 16 and 48, and after"}
 CORNER_ORDER = ("tt", "ss_cold", "ff_hot", "sf_cold_lv_low", "fs_hot_lv")
 # rows judged on the mismatch samples alone take their typical figure from the nominal corner row
 TYPICAL_FROM = {"f0_trim_lo": "f0_trim_lo_corners", "f0_trim_hi": "f0_trim_hi_corners", "f0_temp": "f0_temp_corners",
@@ -113,6 +115,7 @@ def electrical_table(values, specs):
     for row in specs:
         bench = row["figure"].split(".", 1)[0]
         source, trim_state = BENCHES.get(bench, ("extracted core", "before"))
+        trim_state = ROW_TRIM_STATE.get(row["name"], trim_state)
         about = row.get("about", row["name"])
         if row["name"] not in values:
             lines.append(f"| {row['name']}: {about} | {limit_text(row)} | | | | {source} | {trim_state} | "
@@ -133,6 +136,7 @@ def results_table(values, specs):
     for row in specs:
         bench = row["figure"].split(".", 1)[0]
         source, trim_state = BENCHES.get(bench, ("extracted core", "before"))
+        trim_state = ROW_TRIM_STATE.get(row["name"], trim_state)
         if row["name"] not in values:
             lines.append(f"| {row['name']} | {limit_text(row)} | | | {source} | {trim_state} | not measured |")
             continue

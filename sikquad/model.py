@@ -33,12 +33,13 @@ The biquad (nodes IN, A, B, OUT; bank C1 on A, C2 on B, each to VCM):
     ideal: I_out / I_in = -k / (s^2 C1 C2 Rx^2 + s C2 Rx + 1),
            f0 = 1 / (2 pi Rx sqrt(C1 C2)),  Q = sqrt(C1 / C2)
 
-f0 and Q come from the benches' pole-pair fit on the modelled response, the trim code from the
-production procedure (sikquad.trim) on the modelled f0, the SNR from the modelled output noise of
-v(OUT, VCM) over the noise band.
+f0 and Q come from the benches' measurement on the modelled response (the dominant pole pair of a
+rational fit of the whole sweep), the corner from its -3 dB point, the trim code from the production
+procedure (sikquad.trim, both ranges weighed) on the modelled f0, the SNR from the modelled output
+noise of v(OUT, VCM) over the noise band.
 
-Run by signoff as the command benches `model` (f0 and Q at code 32 in both ranges, and the SNR,
-at the corner):  python3 -m sikquad.model
+Run by signoff as the command benches `model` (f0, Q and the -3 dB frequency at code 32 in both
+ranges, and the SNR, at the corner):  python3 -m sikquad.model
 and `model_trim` (the trim code and Q at the trimmed code, at 27 C):  python3 -m sikquad.model --trim
 """
 
@@ -265,9 +266,9 @@ def snr_db(filt, code=NOISE_CODE, high_range=NOISE_HIGH_RANGE):
 
 # FITS OF THE PORT TERMS
 # Node B's net conductance, g_b - alpha beta g_a + 1/Ry, is a small difference, so the terms must
-# hold across the pole-pair fit's window (f0 / 10 .. 2 f0), not at DC alone: each term is matched
-# at the range's f0 and at 100 kHz, the doublet between the two at the one frequency that fits
-# both ranges' windows best.
+# hold across the band that sets the dominant pair and the -3 dB point (f0 / 10 .. 2 f0), not at DC
+# alone: each term is matched at the range's f0 and at 100 kHz, the doublet between the two at the
+# one frequency that fits both ranges' bands best.
 
 def fit_band(high_range):
     f0 = F0_HIGH if high_range else F0_LOW
@@ -392,7 +393,7 @@ TERMS = ("zx", "alpha", "beta", "yy")
 
 def misfit(freq, ports, conveyor, f0):
     """Mean squared relative error of the terms against the bench from f0 / 10 to 2 f0 (the
-    pole-pair fit's window)."""
+    band that sets the dominant pair and the -3 dB point)."""
     keep = (freq >= f0 / 10) & (freq <= 2 * f0)
     s = 2j * math.pi * freq[keep]
     total = 0.0

@@ -177,3 +177,11 @@ def test_the_project_s_rows_are_in_the_configuration():
     names = [row["name"] for row in datasheet.rows()]
     for name in ("corner_lo", "corner_hi", "ratio", "q_hi_trimmed", "corner_f0", "model_corner"):
         assert name in names
+
+
+def test_the_ratio_row_names_its_codes():
+    row = {"name": "ratio", "figure": "trim.ratio_err_pct", "min": -1.0, "max": 1.0, "unit": "%"}
+    values = {"ratio": [("tt temp=27", -0.4), ("ss_cold temp=27", 0.8)]}
+    assert "| 0.8 | ss_cold temp=27 | extracted core | codes 16 and 48, and after | met |" in \
+        datasheet.results_table(values, [row])
+    assert "| codes 16 and 48, and after |" in datasheet.electrical_table(values, [row])
