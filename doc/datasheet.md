@@ -126,7 +126,15 @@ the trimmed code, each corner at 27 C without mismatch (the trim bench's figures
 corner_hi, corner_f0, q_hi_trimmed and ratio):
 
 <!-- generated corner and f0: begin -->
-Not generated yet: written by `make datasheet` from a whole run of this tree.
+| corner | code | RANGE 0: f0 / -3 dB (MHz) | Q | -3 dB from 2.0 MHz (%) | RANGE 1: f0 / -3 dB (MHz) | Q | -3 dB from 8.0 MHz (%) | f0_hi / (4 f0_lo) - 1 at 16, 48, trimmed (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 33 | 2.0164 / 2.0273 | 0.697 | +1.36 | 7.4111 / 7.2693 | 0.700 | -9.13 | -8.85, -7.93, -8.12 |
+| ss_cold | 54 | 2.0204 / 2.0116 | 0.692 | +0.58 | 7.4210 / 7.2268 | 0.701 | -9.66 | -9.13, -8.18, -8.18 |
+| ff_hot | 16 | 2.0195 / 2.0393 | 0.702 | +1.97 | 7.3625 / 7.2500 | 0.698 | -9.37 | -8.86, -8.06, -8.86 |
+| sf_cold_lv_low | 22 | 2.0030 / 2.0051 | 0.698 | +0.26 | 7.2586 / 7.0804 | 0.692 | -11.49 | -9.69, -9.22, -9.40 |
+| fs_hot_lv | 26 | 2.0076 / 2.0166 | 0.697 | +0.83 | 7.3152 / 7.1918 | 0.703 | -10.10 | -9.22, -8.89, -8.91 |
+
+Written by `sikquad.datasheet.corner_table` from `signoff sim signoff/sikquad.toml trim --corner tt,ss_cold,ff_hot,sf_cold_lv_low,fs_hot_lv --samples 0` on the tree of commit c870dc4 (the high range's banks still sized to the old fit's range ratio), not from the whole run of the tables above; `make datasheet` rewrites it from the next whole run.
 <!-- generated corner and f0: end -->
 
 The drawn cells have their own rows on their extraction: the conveyor's current gain alpha (0.97 to
