@@ -182,7 +182,7 @@ def response(run, out):
     for corner in CORNERS:
         folder = run_folder(run, "trim", corner)
         code = trimmed_code(figures(folder / "command.log"), folder / "command.log")
-        for (name, label, style), table in zip(RANGES, (f"lo_c{code}.txt", "hi_27.txt")):
+        for (name, label, style), table in zip(RANGES, (f"lo_c{code}.txt", f"hi_c{code}.txt")):
             freq, gain = read_gain(folder / table)
             curves.append((freq, gain, f"{corner}, code {code}, {label}", COLOURS[corner], style))
     figure, axis = _figure()

@@ -40,7 +40,7 @@ def complete_run(run):
         trim = folder(run, "trim", f"{corner}_temp_27")
         (trim / "command.log").write_text(f"exponent_n = 0.78\ncode = {code}\nf0_lo_err_pct = 0.2\n")
         write_ac(trim / f"lo_c{code}.txt", freq, biquad(freq, 2e6))
-        write_ac(trim / "hi_27.txt", freq, biquad(freq, 8e6))
+        write_ac(trim / f"hi_c{code}.txt", freq, biquad(freq, 8e6))
         thd_log(folder(run, "thd_amplitude", corner) / "command.log", code)
         startup_table(folder(run, "startup", corner) / "startup.txt")
     noise_freq = np.geomspace(1e3, 25e6, 200)
@@ -244,7 +244,7 @@ def test_each_plot_is_written_small(tmp_path, name):
 
 
 @pytest.mark.parametrize("name, missing", [
-    ("response", "spec/trim/ff_hot_temp_27/hi_27.txt"),
+    ("response", "spec/trim/ff_hot_temp_27/hi_c14.txt"),
     ("response", "spec/trim/ss_cold_temp_27/lo_c50.txt"),
     ("response", "spec/trim/tt_temp_27/command.log"),
     ("thd", "spec/thd_amplitude/ss_cold"),
