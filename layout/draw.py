@@ -42,6 +42,7 @@ GRID = 0.005
 RES_PITCH = 1.00  # segments of a resistor bank: psdm 0.38 apart
 RISER = 0.45      # met1 riser pitch beside a resistor bank
 WIDE = 4          # tracks and spine columns of a net that carries signal current
+QUIET_GAP = 3     # free tracks and spine columns each side of a net kept off its neighbours
 SRC_CUTS = 2      # licon columns in a strapped source column (a loop source)
 SRC_COL = (2 * SRC_CUTS - 1) * CUT + 0.12   # its width: 0.06 from the cuts to the gates
 RING_GAP = 0.8    # substrate ring to the nearest well edge (p tap to n-well 0.13)
@@ -407,10 +408,24 @@ class Wells:
             r.draw(d, yc, face, y_tap, track_y)
 
 
-def draw_cell(name, regions, ports, mims=(), ring=False, wide=()):
+def spaced(layers, quiet):
+    """Channel slots with QUIET_GAP free slots between a net of `quiet` and any other net."""
+    out = []
+    for slot in layers:
+        prev = next((s for s in reversed(out) if s), None)
+        if slot and prev and not set(slot) & set(prev) and set(slot + prev) & set(quiet):
+            free = len(out) - max(i for i, s in enumerate(out) if s) - 1
+            out += [[] for _ in range(max(0, QUIET_GAP - free))]
+        out.append(slot)
+    return out
+
+
+def draw_cell(name, regions, ports, mims=(), ring=False, wide=(), quiet=()):
     """With `ring`, a substrate tap ring on VSS runs around every well, its lowest side the last
     region's lowest tap row (a region of kind "n"); the spines stand outside it. Nets in `wide`
-    carry signal current: each takes WIDE tracks as one met2 band and WIDE spine columns."""
+    carry signal current: each takes WIDE tracks as one met2 band and WIDE spine columns. Nets in
+    `quiet` follow a signal node and must keep their capacitance low: their tracks and spines keep
+    QUIET_GAP free pitches from every other net's."""
     d = Drawing(name)
     x_left = -RING - D_TAP
     x_field = max(max(r.x1 for r in reg.rows if r) + (3.5 if reg.kind == "iso" else 0.0) for reg in regions) + D_TAP + RING + 1.5
@@ -432,8 +447,8 @@ def draw_cell(name, regions, ports, mims=(), ring=False, wide=()):
         top = y
         tap_ys = [y - TAPH / 2]
         for upper, lower in pairs:
-            layers = [slot for nets in channel(upper, lower)
-                      for slot in ([nets] * WIDE if any(n in wide for n in nets) else [nets])]
+            layers = spaced([slot for nets in channel(upper, lower)
+                             for slot in ([nets] * WIDE if any(n in wide for n in nets) else [nets])], quiet)
             yc_up = tap_ys[-1] - TAPH / 2 - D_TAP - upper.height
             ch_top = yc_up - STRIP - MARGIN
             track_y = {}
@@ -536,6 +551,11 @@ def draw_cell(name, regions, ports, mims=(), ring=False, wide=()):
             if n in wide:
                 spine_x[n] = x_field + len(columns) * SPINE
                 columns += [[(lo, hi)] for _ in range(WIDE)]
+                continue
+            if n in quiet:
+                # the spine in the middle of its own free columns, which no net of its span takes
+                spine_x[n] = x_field + (len(columns) + QUIET_GAP) * SPINE
+                columns += [[(lo, hi)] for _ in range(2 * QUIET_GAP + 1)]
                 continue
             free = [i for i in range(first, len(columns)) if all(hi < a - 0.6 or lo > b + 0.6 for a, b in columns[i])]
             if not free:
@@ -772,7 +792,9 @@ def trim_mirror(devices, ports):
     n_list += [Row("n", "VSS", periphery(own, "nfet", "VSS"), resistors=res)]
     if len(n_list) % 2:
         n_list.append(None)
-    return draw_cell("trim_mirror", [Region("p", "VDD", p_list), Region("n", "VSS", n_list)], ports)
+    # cc_a's lines follow node B through its loop diodes: their capacitance loads B
+    return draw_cell("trim_mirror", [Region("p", "VDD", p_list), Region("n", "VSS", n_list)], ports,
+                     quiet=("P2", "N2"))
 
 
 def instance_base(name):
