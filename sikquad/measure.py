@@ -43,6 +43,7 @@ FIT_AGREEMENT = 0.002      # relative, on f0 and Q between the two fits
 DOMINANCE = 0.5            # least share of the DC gain that the pair must carry
 CORNER_AGREEMENT = 0.10    # the pair's own -3 dB point against the sweep's
 CORNER_SPAN = 8.0          # the pair lies within this factor of the -3 dB point
+CONJUGATE_MATCH = 0.01     # a complex pole's conjugate in the fit, relative to |p|
 
 
 class PolePair(tuple):
@@ -76,16 +77,21 @@ def _rational_fit(s, h, tolerance):
 def _dominant_pair(poles, residues, dc, band):
     """The pole pair that carries the most of the DC gain: a complex pair, or two real poles
     (an overdamped pair). Only left-half-plane poles within a factor CORNER_SPAN of the -3 dB
-    point count: a fit's poles far above it can carry large residues that cancel each other."""
+    point count: a fit's poles far above it can carry large residues that cancel each other. A
+    complex pole counts only with its conjugate in the fit: a fit of positive frequencies alone
+    can hold lone complex poles that no real response has."""
     weight = np.abs(residues / poles) / abs(dc)
     inside = (poles.real < 0) & (np.abs(poles) >= band[0]) & (np.abs(poles) <= band[1])
     upper = inside & (poles.imag > 1e-9 * np.abs(poles))
     real = inside & (np.abs(poles.imag) <= 1e-9 * np.abs(poles))
     candidates = []
-    if np.any(upper):
-        best = np.argmax(np.where(upper, weight, -1))
-        # the conjugate carries the same weight
-        candidates.append((2 * weight[best], poles[best], np.conj(poles[best])))
+    for k in np.flatnonzero(upper):
+        apart = np.abs(poles - np.conj(poles[k])) / np.abs(poles[k])
+        apart[k] = np.inf
+        partner = int(np.argmin(apart))
+        if apart[partner] <= CONJUGATE_MATCH:
+            # the conjugate carries the same weight
+            candidates.append((2 * weight[k], poles[k], np.conj(poles[k])))
     order = [k for k in np.argsort(-weight) if real[k]]
     if len(order) >= 2:
         first, second = order[:2]

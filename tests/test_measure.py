@@ -91,6 +91,34 @@ def test_pole_pair_overdamped_pair():
     assert q == pytest.approx(0.4, rel=0.002)
 
 
+def _pair_poles(f0, q):
+    w0 = 2 * np.pi * f0
+    p = -w0 / (2 * q) + 1j * w0 * np.sqrt(1 - 1 / (4 * q * q))
+    return p, np.conj(p)
+
+
+@pytest.mark.parametrize("lone_first", [True, False])
+def test_dominant_pair_skips_a_lone_complex_pole(lone_first):
+    # a fit of positive frequencies can hold a complex pole without its conjugate (seen at 80 MHz
+    # with a weight of 1.34 on the model's response at ff_hot); the true pair here weighs 1.12
+    pair = _pair_poles(12.9e6, 0.711)
+    lone = -2 * np.pi * (79e6 - 11.6e6j)
+    poles = [lone, *pair] if lone_first else [*pair, lone]
+    weights = {lone: 1.34, pair[0]: 0.56, pair[1]: 0.56}
+    poles = np.array(poles)
+    residues = np.array([weights[p] * abs(p) for p in poles])
+    band = (2 * np.pi * 1.5e6, 2 * np.pi * 100e6)
+    w0, q = measure._dominant_pair(poles, residues, 1.0, band)
+    assert w0 / (2 * np.pi) == pytest.approx(12.9e6, rel=1e-6)
+    assert q == pytest.approx(0.711, rel=1e-6)
+
+
+def test_dominant_pair_fails_on_lone_complex_poles_alone():
+    lone = np.array([-2 * np.pi * (12.9e6 - 9e6j), -2 * np.pi * (30e6 + 20e6j)])
+    with pytest.raises(MeasureError):
+        measure._dominant_pair(lone, np.abs(lone), 1.0, (2 * np.pi * 1e6, 2 * np.pi * 100e6))
+
+
 def test_pole_pair_fails_where_no_pair_sets_the_corner():
     # a first-order roll-off at 1 MHz with a weak pair far above it
     h = with_poles(FREQ, biquad(FREQ, 30e6, 0.707, real_pole=0), 1e6)
