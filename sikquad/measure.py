@@ -43,7 +43,7 @@ FIT_AGREEMENT = 0.002      # relative, on f0 and Q between the two fits
 DOMINANCE = 0.5            # least share of the DC gain that the pair must carry
 CORNER_AGREEMENT = 0.10    # the pair's own -3 dB point against the sweep's
 CORNER_SPAN = 8.0          # the pair lies within this factor of the -3 dB point
-CONJUGATE_MATCH = 0.01     # a complex pole's conjugate in the fit, relative to |p|
+CONJUGATE_MATCH = 0.05     # a complex pole's conjugate in the fit, relative to |p|: 1.3% seen on a true pair
 
 
 class PolePair(tuple):

@@ -113,6 +113,17 @@ def test_dominant_pair_skips_a_lone_complex_pole(lone_first):
     assert q == pytest.approx(0.711, rel=1e-6)
 
 
+def test_dominant_pair_takes_a_pair_whose_fitted_conjugate_is_off_by_a_little():
+    # a fit at 1e-7 read a true pair at 6.69 MHz as -5.739+3.438j and -5.733-3.527j MHz (1.3% apart)
+    upper = -2 * np.pi * (5.7389e6 - 3.4375e6j)
+    lower = -2 * np.pi * (5.7329e6 + 3.5265e6j)
+    poles = np.array([lower, upper])
+    residues = np.array([0.68 * abs(lower), 0.70 * abs(upper)])
+    w0, q = measure._dominant_pair(poles, residues, 1.0, (2 * np.pi * 1e6, 2 * np.pi * 40e6))
+    assert w0 / (2 * np.pi) == pytest.approx(abs(upper) / (2 * np.pi), rel=1e-9)
+    assert q == pytest.approx(abs(upper) / (2 * abs(upper.real)), rel=1e-9)
+
+
 def test_dominant_pair_fails_on_lone_complex_poles_alone():
     lone = np.array([-2 * np.pi * (12.9e6 - 9e6j), -2 * np.pi * (30e6 + 20e6j)])
     with pytest.raises(MeasureError):
