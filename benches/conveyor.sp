@@ -8,9 +8,9 @@ vdd VDD 0 {vdd}
 xrig VDD VCM VBN VBP P1 N1 X2 LOAD2 VDD 0 0 0 0 0 conveyor_rig
 
 * CONVEYOR UNDER TEST: X from the Norton source, Z into the output load; its I0 lines carry cc_a's
-* wire-load estimate of sikquad_core (45 fF each): cc_a's Y swings with node B, and the lines follow Y
-cw_p1 P1 0 45f
-cw_n1 N1 0 45f
+* wire-load estimate of sikquad_core (24 fF each): cc_a's Y swings with node B, and the lines follow Y
+cw_p1 P1 0 24f
+cw_n1 N1 0 24f
 vy YS VCM dc 0 ac 0
 xdut VDD 0 Y XM Z P1 N1 VBN VBP cccii
 vyprobe YS Y 0

@@ -20,7 +20,7 @@ xload OUT VCM VSS rload
 
 * WIRE LOAD ESTIMATES
 * Floorplan, one row from left to right: bias and vref_div (60 x 100 um, not drawn), the drawn
-* trim mirror (271 x 198 um), the drawn conveyors cc_in, cc_a, cc_b (102 x 104 um each, 10 um apart,
+* trim mirror (277 x 223 um), the drawn conveyors cc_in, cc_a, cc_b (102 x 104 um each, 10 um apart,
 * cc_a beside cc_b), cc_b's I0 line filter (its two 100 x 100 um MIMs stacked, 100 x 200 um) and
 * vcm_amp (120 x 160 um); the banks (250 x 500 um of MIM, bank 1 nearer) below the conveyors. The
 * trim mirror's outputs leave from the middle of its array. Signal lines are metal2/3 at
@@ -32,12 +32,12 @@ cw_b B VSS 92f $ wire load estimate: cc_a Y and Z, cc_b X, bank 2 top plates pas
 cw_iout IOUT VSS 23f $ wire load estimate: cc_b Z to the IOUT pin, 150 um
 cw_out OUT VSS 23f $ wire load estimate: OUT pin to the load, 150 um
 cw_vcm VCM VSS 200f $ wire load estimate: buffer to the line filter, cc_b and cc_in Y, both banks, the load and the pin, 1000 um of 5 um strap
-cw_vbn VBN VSS 134f $ wire load estimate: bias along the row to the trim mirror, the conveyors and vcm_amp, 890 um
-cw_vbp VBP VSS 99f $ wire load estimate: bias along the row to the trim mirror and the conveyors, 660 um
+cw_vbn VBN VSS 135f $ wire load estimate: bias along the row to the trim mirror, the conveyors and vcm_amp, 900 um
+cw_vbp VBP VSS 101f $ wire load estimate: bias along the row to the trim mirror and the conveyors, 670 um
 cw_p1 P1 VSS 28f $ wire load estimate: middle of the trim mirror to cc_in, 190 um
 cw_n1 N1 VSS 28f $ wire load estimate: middle of the trim mirror to cc_in, 190 um
-cw_p2 P2 VSS 45f $ wire load estimate: middle of the trim mirror to cc_a, 300 um
-cw_n2 N2 VSS 45f $ wire load estimate: middle of the trim mirror to cc_a, 300 um
+cw_p2 P2 VSS 24f $ wire load estimate: middle of the trim mirror to cc_a, 300 um, three free tracks each side (it follows B): 0.3 um metal2 at 17.5 aF/um2 and 38 aF/um edge
+cw_n2 N2 VSS 24f $ wire load estimate: middle of the trim mirror to cc_a, 300 um, three free tracks each side (it follows B): 0.3 um metal2 at 17.5 aF/um2 and 38 aF/um edge
 cw_p3 P3 VSS 77f $ wire load estimate: middle of the trim mirror past cc_b to the line filter, 510 um
 cw_n3 N3 VSS 77f $ wire load estimate: middle of the trim mirror past cc_b to the line filter, 510 um
 .ends sikquad_core
