@@ -1,11 +1,11 @@
 .subckt capbank1 VDD VSS TOP BOT RANGE
 * UNIT SIZE
 * Four sides, set on the extracted core (trim bench's AC, the pole pair of the rational fit) at tt,
-* code 32: f_hi / (4 f_lo) - 1 = +0.75%, Q 0.716 high and 0.698 low, f0_lo 1.998 MHz. The ratio's
-* offset centres its spread over codes 16, 48 and the trimmed code at the five corners, -0.92%
-* (sf_cold_lv_low, code 16) to +0.93% (tt, code 48); Q_hi 0.716 puts the high range's -3 dB point
+* code 32: f_hi / (4 f_lo) - 1 = +0.72%, Q 0.716 high and 0.698 low, f0_lo 1.998 MHz. The ratio's
+* offset centres its spread over codes 16, 48 and the trimmed code at the five corners, -0.93%
+* (sf_cold_lv_low, code 16) to +0.90% (tt, code 48); Q_hi 0.716 puts the high range's -3 dB point
 * on f0 under its excess poles, Q_lo 0.698 keeps the low range's within 1.1% of f0 above its doublets.
-.param fixed_side=60.83 switched_side=62.12
+.param fixed_side=60.90 switched_side=62.12
 
 * FIXED PART, ALWAYS ON
 xcf1 TOP BOT sky130_fd_pr__cap_mim_m3_1 w={fixed_side} l={fixed_side} $ C1 high range
@@ -13,14 +13,14 @@ xcf1 TOP BOT sky130_fd_pr__cap_mim_m3_1 w={fixed_side} l={fixed_side} $ C1 high 
 * SWITCHED PART, LOW RANGE
 * Switch on the top plates: off, TOP keeps only its junction and overlap capacitance, where a
 * bottom-plate switch would also leave the metal3 plate's substrate capacitance on TOP.
-xcs1 PLATE BOT sky130_fd_pr__cap_mim_m3_1 w={switched_side} l={switched_side} $ 3 units, 3.13x C1_hi: the node parasitics weigh more in the high range
+xcs1 PLATE BOT sky130_fd_pr__cap_mim_m3_1 w={switched_side} l={switched_side} $ 3 units, 3.12x C1_hi: the node parasitics weigh more in the high range
 xcs2 PLATE BOT sky130_fd_pr__cap_mim_m3_1 w={switched_side} l={switched_side} $ switched unit
 xcs3 PLATE BOT sky130_fd_pr__cap_mim_m3_1 w={switched_side} l={switched_side} $ switched unit
 
 * RANGE SWITCH
 * Both bodies sit on BOT (pfet in its own n-well, nfet in an isolated p-well) so neither
 * device has body effect at VCM; R_on is about 21 Ohm at ss_cold, 1.71 V: R_on C_x 0.57 ns there,
-* 0.65 ns at fs_hot_lv; the off residual 2.35 to 2.75% of C1_hi over the five corners (AC of the bank).
+* 0.65 ns at fs_hot_lv; the off residual 2.34 to 2.74% of C1_hi over the five corners (AC of the bank).
 xmn1 TOP GATE_N PLATE BOT sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 160 um, R_on x C_x under 0.7 ns
 xmn2 TOP GATE_N PLATE BOT sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ nfet finger 2
 xmn3 TOP GATE_N PLATE BOT sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ nfet finger 3
