@@ -508,3 +508,49 @@ load; the conveyor bench's I0 lines carry cc_a's wire load (45 fF); one doublet 
 codes (it is the level shift's R and C). `signoff sim signoff/sikquad.toml model model_trim` at the
 five corners then read model_f0 from -1.15 to +2.12% (sf_cold_lv_low), model_q within 0.023 and
 model_code within 0.37.
+
+## The high range on the true pole pair: cc_a's I0 lines and the banks (design review R18)
+Starting point, `signoff sim signoff/sikquad.toml trim --corner tt --samples 0` on commit ae35881:
+code 32, the high range's pair at 7.303 MHz (Q 0.700, -3 dB point 7.167 MHz), f0_trim_hi -8.71%.
+cc_a's line N2 carried 490 fF in the drawn trim mirror (`signoff extract signoff/trim_mirror.toml
+trim_mirror`), 332 fF of it coupling to N1 and N3 along the met2 channel tracks of the unit array.
+With those two couplings deleted from the extraction the pair read 7.454 MHz (corner 7.334).
+
+### One free track beside cc_a's lines was not enough
+Cause: with one free track and spine column each side of P2 and N2 (QUIET_GAP = 1), the
+extraction still gave N2 320 fF (109 fF to N3, 69 fF to N1): a 0.54 um space still couples along
+some 1.5 mm of channel track. Fix: three free pitches (N2 245 fF, the pair at 7.412 MHz, corner
+7.295, on the old banks); five gave 232 fF for two more tracks a channel, so the cell stays at
+three (277 x 223 um, 61,800 um2 against 53,800).
+
+### Cascoded trim mirror outputs: not built
+An ideal source on each line is the best a cascode could give (R18: +0.38 MHz on the corner), but
+the N outputs sit one p loop diode under Y: `signoff sim signoff/sikquad.toml margins --corner
+sf_cold_lv_low --samples 0 --schematic` reads the sink's V_DS at 212 mV at code 63 (239 mV at code
+32) with Y at VCM, and cc_a's Y swings with node B. A cascode's V_DSAT on top of the unit's does
+not fit there, so the lines were cut by spacing alone.
+
+### First bank sizes from a lumped estimate: the low range's corner 2.5% above f0
+Cause: the sides were first scaled from a lumped guess of the node parasitics, for Q near 0.707
+in both ranges. On the extracted core at tt, code 32, the low range read Q 0.711 and its -3 dB
+point 2.53% above f0 (limit 1.5%): the level shift's doublets near the low range's f0 already
+raise its corner about 0.7% at Q 0.698, and the ratio read -1.05%. Fix: the four sides solved
+together on the core (f_hi / (4 f_lo), Q_hi, Q_lo and f0_lo at code 32) for Q_lo 0.698 (corner
++0.75%) and Q_hi 0.716 (corner -0.17%).
+
+### The ratio centred at tt left sf_cold_lv_low at -1.66%
+Cause: with f_hi / (4 f_lo) - 1 at 0.00% at tt, code 32, it read -1.66% at sf_cold_lv_low, code 16,
+and +0.18% at tt, code 48: the ratio rises about 0.9% from code 16 to 48 at every corner and sits
+about 1% lower at sf_cold_lv_low than at tt, a spread of 1.84% that no capacitor ratio removes.
+Fix: the ratio set to +0.72% at tt, code 32, which centres the spread: -0.93% (sf_cold_lv_low,
+code 16) to +0.90% (tt, code 48), with no margin left for a further spread.
+
+### The model bench failed at ff_hot after the re-size: a lone pole of the fit
+Cause: `signoff sim signoff/sikquad.toml model model_trim --corner ff_hot` stopped with 'two fits
+disagree: 12.88 MHz, Q 0.711 against 80.0 MHz, Q 0.505' on the model's high range at code 48. The
+AAA fit at tolerance 1e-9 held a complex pole at -79.2 + 11.6j MHz without its conjugate, with a
+weight of 1.34 against the true pair's 1.12, and pole_pair took any upper pole as a pair. Fix: a
+complex pole counts as a pair only with its conjugate in the fit. At 1% the first match also
+refused a true pair: the planted fault capbank2_unit_past_switch (Q_hi 0.58) read -5.739 + 3.438j
+and -5.733 - 3.527j MHz at 1e-7 (1.3% apart) and the trim stopped; the match is now within 5% of
+|p| (the lone poles of that fit were 7% and more from any conjugate), with unit tests of both.
