@@ -4,8 +4,11 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
 cases by hand and reported only faults they could show. A second reading of the plan added three
 cases (R1 to R3). A review of the signed-off core at corners and mismatch samples outside CI's,
-and of its drawing against its schematic, added R11 to R17. Each finding, its fix and the test or
-run that covers it are listed below.
+and of its drawing against its schematic, added R11 to R17. A review of the response as its user
+reads it, over mismatch at the hardest corners, added R18 to R24, and a reading of the plan for
+that stage P1 to P5; R18 and R21 with P1 and P3 are closed below, the others are the next stage's
+work and are not listed yet. Each finding, its fix and the test or run that covers it are listed
+below.
 
 .. list-table::
    :header-rows: 1
@@ -40,8 +43,10 @@ run that covers it are listed below.
        after trim, and Q reads 0.76 to 0.80. The range switch's R_on C_x of 1.3 ns also shifts the
        low range.
      - moves f0_trim_hi, q
-     - f0 and Q are the fitted dominant pole pair (biquad times one real pole, 0.1 f0 to 2 f0).
-       High-range caps are sized from the whole filter's AC. R_on C_x <= 0.7 ns.
+     - f0 and Q are the dominant pole pair of the fitted response; first a biquad times one real
+       pole over 0.1 f0 to 2 f0, since R18 a rational fit of the whole sweep. High-range caps are
+       sized from the whole filter's AC. R_on C_x <= 0.7 ns (0.57 and 0.58 ns at ss_cold in the
+       banks' own AC runs).
      - ``tests/test_measure.py`` (synthetic biquad with a 57 MHz pole recovered to 0.2%; flat and
        garbled tables fail); ``trim`` bench ``f0_hi_err_pct``.
    * - F4
@@ -234,3 +239,37 @@ run that covers it are listed below.
      - Estimates from a floorplan of the drawn cells (ip/sikquad_core.spice) and of vcm_amp's
        (ip/vcm_amp.spice).
      - every bench.
+   * - R18
+     - f0 and Q were read by a biquad times one real pole over 0.1 to 2 f0, which took the
+       conveyors' excess phase (about 9 ns at 8 MHz) for a pole near 11 MHz: the high range read
+       9 to 14% high and the low range 1.2 to 3.4% high (doc/failures.md gives both readings at
+       every corner), so after trim the true high range sat 8 to 9% under 8 MHz, and the banks
+       were sized to a ratio of 4.02 where the true one was 3.675. cc_a's I0 lines loaded node
+       B through its loop diodes (N2 490 fF on the extraction, 332 fF of it coupling to N1 and
+       N3 in the trim mirror).
+     - the specification's f0_trim_hi missed under a measurement that read it as met
+     - f0 and Q from the dominant pair of a rational (AAA) fit of the whole sweep, read at two
+       tolerances, with the pair's own -3 dB point checked against the sweep's
+       (``measure.pole_pair``); cc_a's lines spaced three pitches from every other net in the
+       trim mirror (N2 245 fF); both banks re-sized on the extracted core for a high-range Q
+       near 0.716, so that the corner the user reads sits on f0 (plan review P1).
+     - unit tests of ``pole_pair`` on a pair under 8 ns of delay, under poles at 40 to 70 MHz
+       and under doublets, on flat, noisy and garbled tables; rows ``corner_lo``,
+       ``corner_hi`` (the -3 dB frequency after trim within 3%), ``corner_f0`` (within 1.5%
+       of f0) and ``q_hi_trimmed`` (0.69 to 0.725) at every corner, ``model_corner`` (the
+       model's -3 dB frequency within 3%) of signoff/sikquad.toml; every f0 and Q row on the
+       new measurement. ``signoff sim signoff/sikquad.toml trim`` at the five corners on
+       commit c74aaa9 reads corner_lo -0.83 to +0.94%, corner_hi -1.01 to +0.46% and corner_f0
+       -0.92 to +1.08%.
+   * - R21
+     - The high range's trim error followed the code: at ss with passives low, 1.80 V, 27 C the
+       trim chose a code whose high range read -3.11% while its neighbour held both ranges.
+     - misses f0_trim_hi off the corners
+     - The neighbour check weighs both ranges: of the computed code and its neighbour the trim
+       keeps the one whose worse range error is smaller. The banks centre the true ratio's
+       spread (it rises about 0.9 points from code 16 to 48 and sits about 1 point lower at
+       sf_cold_lv_low) at +0.72% at tt, code 32 (plan review P3).
+     - row ``ratio`` of signoff/sikquad.toml (f_hi / (4 f_lo) - 1 within 1% at codes 16, 48
+       and the trimmed code, every corner): -0.93 to +0.90% in the run above; unit tests of the
+       neighbour rule in both orders; ``make crossings`` records ss, 1.80 V, 27 C, passives low
+       (ss_rc_low, doc/crossings.md).

@@ -141,6 +141,14 @@ The drawn cells have their own rows on their extraction: the conveyor's current 
 1.03) in `signoff/cccii.toml` and the trim mirror's step at the carry from code 31 to 32 (1 to 3%)
 in `signoff/trim_mirror.toml`.
 
+### Supply rejection
+
+Ripple on VDD reaches the output voltage v(OUT, VCM) as below, in dB of gain from the supply pin
+(before trim, code 32, every corner, extracted core, `make psrr`). No row holds it.
+
+<!-- generated psrr: begin -->
+<!-- generated psrr: end -->
+
 ## Typical curves
 
 The curves are from one `make plots` of this tree on 2026-12-25 (`signoff sim` of the trim,

@@ -509,6 +509,50 @@ codes (it is the level shift's R and C). `signoff sim signoff/sikquad.toml model
 five corners then read model_f0 from -1.15 to +2.12% (sf_cold_lv_low), model_q within 0.023 and
 model_code within 0.37.
 
+## f0 read 9 to 14% high in the high range: the pole-pair fit took excess phase for a pole (design review R18)
+Cause: f0 and Q were read by a biquad times one real pole fitted over 0.1 to 2 f0. In the high
+range the conveyors' current-gain poles near 68 MHz and the source's capacitance add about 9 ns of
+phase delay at 8 MHz (-26 degrees, but only -0.1 dB), and the fit took it for a real pole near
+11 MHz that the response does not have, so it read f0 and Q high. The trim and every f0 and Q row
+stood on that reading, and the banks had been sized to its range ratio (4.02, where the true one
+is 3.675 at tt). Fix: `measure.pole_pair` reads the dominant pair from a rational fit of the whole
+sweep (AAA, scipy.interpolate), fitted twice at two tolerances that must agree, with the pair's
+own -3 dB point checked against the sweep's; the rows then run on it, and the high range's banks
+were re-sized (below). The readings of both measurements on the same AC runs, before the banks
+changed (`signoff sim signoff/sikquad.toml lpf --corner tt,ss_cold,ff_hot,sf_cold_lv_low,fs_hot_lv
+--samples 0` on commit ae35881, code 32, extracted core; the old reading is the fit of commit
+f914d42 on the same tables):
+
+| corner | range | old fit f0 MHz, Q | true pair f0 MHz, Q | -3 dB MHz | old/true - 1 |
+|---|---|---|---|---|---|
+| ff_hot | low | 2.6979, 0.696 | 2.6091, 0.682 | 2.6347 | +3.40% |
+| ff_hot | high | 11.1390, 0.780 | 9.7685, 0.691 | 9.4426 | +14.03% |
+| ff_hot, -40 C | low | 2.7312, 0.703 | 2.6807, 0.696 | 2.6954 | +1.88% |
+| ff_hot, -40 C | high | 11.0159, 0.756 | 9.7890, 0.705 | 9.6325 | +12.53% |
+| fs_hot_lv | low | 2.3065, 0.696 | 2.2505, 0.689 | 2.2546 | +2.49% |
+| fs_hot_lv | high | 9.3848, 0.772 | 8.2580, 0.699 | 8.0439 | +13.65% |
+| fs_hot_lv, -40 C | low | 2.2465, 0.701 | 2.2093, 0.696 | 2.2118 | +1.68% |
+| fs_hot_lv, -40 C | high | 9.0358, 0.750 | 8.0567, 0.706 | 7.9273 | +12.15% |
+| sf_cold_lv_low | low | 2.3895, 0.691 | 2.3483, 0.695 | 2.3196 | +1.76% |
+| sf_cold_lv_low | high | 9.4710, 0.720 | 8.4600, 0.692 | 8.1614 | +11.95% |
+| sf_cold_lv_low, 85 C | low | 2.4237, 0.691 | 2.3612, 0.688 | 2.3529 | +2.65% |
+| sf_cold_lv_low, 85 C | high | 9.8677, 0.747 | 8.6558, 0.687 | 8.3219 | +14.00% |
+| ss_cold | low | 1.5472, 0.699 | 1.5289, 0.698 | 1.5209 | +1.20% |
+| ss_cold | high | 6.0889, 0.715 | 5.5841, 0.697 | 5.4481 | +9.04% |
+| ss_cold, 85 C | low | 1.5648, 0.699 | 1.5377, 0.697 | 1.5383 | +1.76% |
+| ss_cold, 85 C | high | 6.2514, 0.728 | 5.6489, 0.695 | 5.5094 | +10.67% |
+| tt | low | 2.0255, 0.702 | 1.9875, 0.698 | 1.9997 | +1.91% |
+| tt | high | 8.1465, 0.741 | 7.3030, 0.700 | 7.1671 | +11.55% |
+| tt, -40 C | low | 2.0245, 0.702 | 1.9924, 0.698 | 1.9996 | +1.61% |
+| tt, -40 C | high | 8.0823, 0.732 | 7.3043, 0.702 | 7.1730 | +10.65% |
+| tt, 85 C | low | 2.0189, 0.700 | 1.9706, 0.693 | 1.9848 | +2.45% |
+| tt, 85 C | high | 8.2119, 0.748 | 7.3005, 0.695 | 7.1198 | +12.48% |
+
+On that tree the trim bench at the same corners (`signoff sim signoff/sikquad.toml trim` on commit
+ae35881) trimmed the low range to -0.63 to +0.98% and left the high range at -7.97 (ff_hot) to
+-9.27% (sf_cold_lv_low), and f0_temp at -11.52% (sf_cold_lv_low, high range, -40 C), where the CI
+run of commit ae88d2d had read f0_trim_hi at -1.48 to +0.30% over the same corners on the old fit.
+
 ## f0_trim_hi -10.4% at ss with passives low, 1.80 V, 27 C (open)
 Cause: the new crossing ss_rc_low (design review R21), run once with `signoff sim
 crossings/sikquad_crossings.toml trim --corner ss_rc_low --samples 0 -j 2` on the pole-pair
@@ -519,7 +563,7 @@ measurement of commit ae35881: the trim chose code 18, the low range read -0.48%
 10% under 8 MHz here, as at the locked corners. Fix: not made here; R18's fix, the high range's
 banks re-sized to the true ratio, is the open item. `make crossings` now records this case.
 
-## The corner after trim: corner_hi, ratio and corner_f0 missed (design review R18, R21, P1)
+## The corner after trim: corner_hi, ratio and corner_f0 missed on the old banks (design review R18, R21, P1)
 Cause: the first runs of the rows on the -3 dB frequency and the range ratio
 (`signoff sim signoff/sikquad.toml trim --corner tt,ss_cold,ff_hot,sf_cold_lv_low,fs_hot_lv
 --samples 0`) read, after trim at 27 C, corner_hi from -9.13% (tt) to -11.49% (sf_cold_lv_low)
@@ -535,7 +579,10 @@ The low range holds: corner_lo 0.26 to 1.97%, corner_f0 -0.44 to +0.98%. With th
 at tt (33 in place of 32: low range +0.82%, high range -7.36%). Fix: the high range's banks re-sized
 to the true ratio, with the ratio's code slope and corner spread budgeted inside the 2 points;
 the high range's Q set near 0.71 and the excess poles cut (cc_a's I0-line capacitance) so that the
-corner sits within 1.5% of f0. Not in this tree yet: the rows stay missed until then.
+corner sits within 1.5% of f0. With cc_a's lines spaced in the trim mirror and the banks re-sized
+(below), the same command on the merged tree (commit c74aaa9) reads corner_lo -0.83 to +0.94%,
+corner_hi -1.01 to +0.46%, ratio -0.93 to +0.90%, the high range's Q after trim 0.708 to 0.719
+and corner_f0 -0.92 to +1.08%: every row met, the ratio with 0.07 points to spare.
 
 ## The high range on the true pole pair: cc_a's I0 lines and the banks (design review R18)
 Starting point, `signoff sim signoff/sikquad.toml trim --corner tt --samples 0` on commit ae35881:
