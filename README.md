@@ -24,7 +24,10 @@ current to Z.
 ```
 
 I_out / I_in = -k / (s^2 C1 C2 R^2 + s C2 R + 1), with w0 = 1/(R sqrt(C1 C2)) and k = Zs/(Zs + Rx)
-for a source impedance Zs. The whole filter is referenced to VCM: the Y ports, both capacitor banks'
+for a source impedance Zs. f0 and Q are the natural frequency and Q of the dominant complex pole
+pair of the simulated I_out / I_in, read from a rational (AAA) fit of the whole sweep, 10 kHz to
+300 MHz (`sikquad/measure.py`), and the -3 dB frequency of I_out, the corner that the user reads,
+is given beside them. The whole filter is referenced to VCM: the Y ports, both capacitor banks'
 bottom plates and the output load return to it. The ADC must sample OUT against the VCM pin, not
 against VSS, because VCM carries the source and load return currents. cc_b takes its I0 through an
 RC to VCM (`i0_filter`): its I0 lines sit one loop diode from VCM, and without the RC they carry
@@ -219,7 +222,7 @@ writes the tables of `doc/datasheet.md` and this file's results table from the l
 `make plots` regenerates the datasheet's curves in `doc/` (it runs `make montecarlo` and `make layout-png` too).
 
 The project needs these tools on PATH: ngspice 45, Magic and netgen (for `signoff`'s DRC and LVS),
-Python 3 with NumPy, Matplotlib and the klayout module, and `signoff`, the project's sign-off command. The
+Python 3 with NumPy, SciPy (1.15 or later, for its AAA fit), Matplotlib and the klayout module, and `signoff`, the project's sign-off command. The
 SKY130 kit is read from `$PDK_ROOT/sky130A`. The last line that `signoff run` prints is its verdict,
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
 pending list.

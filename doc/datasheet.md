@@ -56,11 +56,17 @@ Miller follower.
 
     I_out / I_in = -k / (s^2 C1 C2 Rx^2 + s C2 Rx + 1),   w0 = 1 / (Rx sqrt(C1 C2)),   Q = sqrt(C1 / C2)
 
+f0 and Q are the natural frequency and Q of the dominant complex pole pair of I_out / I_in, read
+from a rational fit of the whole AC sweep (10 kHz to 300 MHz). The corner that a user reads is the
+-3 dB frequency of I_out, given beside f0 below; the conveyors' current-gain poles and the
+source's capacitance add about 9 ns of phase delay at 8 MHz but little loss, and a Q near 0.716 in
+the high range keeps its corner within about 1% of f0.
+
 The trim code sets I0 = I_u (19 + code) in all three conveyors, and f0 follows I0 to the power of
-0.69 to 0.79. The production trim measures f0 at codes 16 and 48 in the low range at 27 C, fits the power
+0.69 to 0.77. The production trim measures f0 at codes 16 and 48 in the low range at 27 C, fits the power
 law, computes the code and checks one neighbour, measuring both ranges there: of the two codes it
 keeps the one whose worse range error is smaller. At ss_cold (ss, 1.71 V, 27 C, passives high) the
-trim chooses code 51, at ff_hot code 15.
+trim chooses code 52, at ff_hot code 15.
 
 ## Electrical characteristics
 
@@ -358,7 +364,13 @@ mirror, before trim):
 - With 100 Ohm in series with the VCM buffer (design review F1) the attenuation at 10 f0 is 36.6 dB
   at tt, 37.5 dB at ss_cold and 33.1 dB at ff_hot, under the 35 dB of row main (`make review-f1` of
   2026-12-25): VCM wiring must stay well under 100 Ohm.
-- At ss_cold the trim chooses code 51 of 63, at ff_hot 15: the slow corner has 12 codes to spare.
+- The range ratio f0_hi / (4 f0_lo) - 1 uses most of its 1% budget: -0.93 to +0.90% over the five
+  corners at codes 16, 48 and the trimmed code (it rises about 0.9 points from code 16 to 48 and
+  sits about 1 point lower at sf_cold_lv_low), and -0.45 to +1.23% over 30 mismatch samples at tt
+  (`signoff sim signoff/sikquad.toml trim --corner tt --samples 30` on commit c74aaa9). The high
+  range takes the low range's code, so it carries this residual whole; on those samples f0_trim_hi
+  reads -0.30 to +1.19%.
+- At ss_cold the trim chooses code 52 of 63, at ff_hot 15: the slow corner has 11 codes to spare.
 - THD at the trimmed code reaches 0.84% at sf, 1.71 V, -40 C with passives low (the corner
   sf_cold_lv_low and the thd_corners row), and the stretch row (0.3%) is missed.
 - At 85 C and 1.71 V the FVF shunt pairs keep less than the 50 mV of V_DS - V_DSAT that the

@@ -629,3 +629,33 @@ complex pole counts as a pair only with its conjugate in the fit. At 1% the firs
 refused a true pair: the planted fault capbank2_unit_past_switch (Q_hi 0.58) read -5.739 + 3.438j
 and -5.733 - 3.527j MHz at 1e-7 (1.3% apart) and the trim stopped; the match is now within 5% of
 |p| (the lone poles of that fit were 7% and more from any conjugate), with unit tests of both.
+
+## The range ratio at the crossings: slow transistors with fast passives (open)
+Cause: `make crossings` on commit c74aaa9 read the ratio f0_hi / (4 f0_lo) - 1 (row ratio, within
+1% at codes 16, 48 and the trimmed code) at -2.30, -2.67 and -2.22% at ss, 1.71 V, -40 C with
+passives low (ss_cold_rc_low), -1.42, -1.49 and -1.34% at ss, 1.80 V, 27 C with passives low
+(ss_rc_low) and +0.93, +2.33 and +2.33% at ff, 1.71 V, 85 C with passives high
+(ff_hot_lv_rc_high), while ss with passives high (ss_cold) and ff with passives low (ff_hot) read
+-0.34 to +0.81%. The ratio follows the conveyors' speed against the RC that the trim sets: slow
+transistors under low resistors and capacitors must run the filter fastest against their own
+current-gain poles and Y and Z port capacitances, which take a larger share of the high range's
+four times smaller node capacitance, so the high range falls behind; fast transistors under high
+passives do the opposite. The spread, about 5 points over these cases, is more than the row's
+2-point window, so no capacitor ratio centres it. The production trim's neighbour check, which
+weighs both ranges, holds f0_trim_hi there (-0.57, -1.20 and +2.01%).
+Attempts:
+1. The banks centred for a ratio of 0.00% at tt, code 32 (section above): -1.66% at sf_cold_lv_low,
+   code 16.
+2. The banks centred over the five corners of signoff/sikquad.toml, +0.72% at tt, code 32: -0.93 to
+   +0.90% there, the crossing figures above.
+3. The top level shift's bypass (cccii xc4) from 2 to about 20 pF, to move its doublet from
+   0.8 MHz to far under the low range's band, where it would act on both ranges alike
+   (`signoff sim crossings/sikquad_crossings.toml trim --corner
+   ss_cold_rc_low,ff_hot_lv_rc_high,ss_cold,tt --samples 0 --schematic`, scratch tree, not kept):
+   the ratio moved by at most 0.03 points (ss_cold_rc_low +0.44 / +0.38% at codes 16 / 48 on the
+   schematic, +0.45 / +0.40% with the larger bypass; ff_hot_lv_rc_high +3.16 / +5.01% and +3.18 /
+   +5.04%), so the doublet is not the cause.
+Out of reach with these conveyors: halving the spread needs the conveyors' current-gain poles
+(near 68 MHz) about twice as fast against 8 MHz, which costs the FVF mirrors' matching and noise
+that THD and SNR hold. The case stays listed in signoff/pending; the on-chip search, which sees only
+the low range, must carry a code-dependent correction for it.
