@@ -659,3 +659,18 @@ Out of reach with these conveyors: halving the spread needs the conveyors' curre
 (near 68 MHz) about twice as fast against 8 MHz, which costs the FVF mirrors' matching and noise
 that THD and SNR hold. The case stays listed in signoff/pending; the on-chip search, which sees only
 the low range, must carry a code-dependent correction for it.
+
+## model_corner -3.08% at tt after the banks' re-size: the model's conveyor on cc_in's lines
+Cause: `make montecarlo` (its `signoff sim signoff/sikquad.toml model --corner tt`) on commit
+c74aaa9 read model_corner at -3.08% in the high range (limit 3%) with model_f0 at -1.51% and the
+two Q within 0.002: the modelled |I_out| fell 3.5% under the transistors' at 8 MHz. The conveyor
+bench that gives the model its terms put the conveyor under test on the trim mirror's first output,
+cc_in's lines, while the drawing now keeps only cc_a's lines three pitches from the other nets; the
+model gives cc_a that conveyor's Y-port capacitance, which carries its lines' capacitance through
+the loop diodes, so node B carried cc_in's larger line capacitance in the model. Fix: the bench
+rig's conveyor under test takes the second output, cc_a's lines. The same commands at the five
+corners (`signoff sim signoff/sikquad.toml model model_trim --corner
+tt,ss_cold,ff_hot,sf_cold_lv_low,fs_hot_lv --samples 0`) then read model_corner -2.29
+(sf_cold_lv_low) to +0.01%, model_f0 -1.06 to -0.63% and model_code -0.23 to +0.51. About 1% of
+the high range's corner is still modelled low against f0 (the transistors' corner sits 0.2% under
+their f0 at tt, the model's 1.0%), from terms the model does not yet name.
