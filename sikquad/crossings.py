@@ -19,7 +19,8 @@ LOGS = ("run.log", "post.log", "command.log")
 EXPECTED = {
     "trim": {"code": 1, "f0_lo_err_pct": 1, "f0_hi_err_pct": 1, "f0_temp_err_pct": 4, "q": 6,
              "f0_temp_lo_cold_pct": 1, "f0_temp_hi_cold_pct": 1, "f0_temp_lo_hot_pct": 1,
-             "f0_temp_hi_hot_pct": 1},
+             "f0_temp_hi_hot_pct": 1, "corner_lo_err_pct": 1, "corner_hi_err_pct": 1,
+             "corner_f0_pct": 2, "q_hi": 1, "ratio_err_pct": 3},
     "thd": {"code": 1, "thd_pct": 2},
     "lpf": {"f0_mid_mhz": 1, "stop_db": 1, "pole_mhz": 1, "stop_min_db": 1,
             "stop_min_mhz_lo": 1, "stop_min_mhz_hi": 1},
