@@ -272,4 +272,8 @@ below.
      - row ``ratio`` of signoff/sikquad.toml (f_hi / (4 f_lo) - 1 within 1% at codes 16, 48
        and the trimmed code, every corner): -0.93 to +0.90% in the run above; unit tests of the
        neighbour rule in both orders; ``make crossings`` records ss, 1.80 V, 27 C, passives low
-       (ss_rc_low, doc/crossings.md).
+       (ss_rc_low, doc/crossings.md). There, and at ss, 1.71 V, -40 C, passives low and ff,
+       1.71 V, 85 C, passives high, the ratio reads -1.49, -2.67 and +2.33%: it follows the
+       conveyors' speed against the trimmed RC, a spread no capacitor ratio centres, and the
+       case is listed in signoff/pending with three attempts (doc/failures.md); f0_trim_hi holds
+       there (-1.20 to +2.01%).
