@@ -1,11 +1,12 @@
 .subckt capbank1 VDD VSS TOP BOT RANGE
 * UNIT SIZE
 * Four sides, set on the extracted core (trim bench's AC, the pole pair of the rational fit) at tt,
-* code 32: f_hi / (4 f_lo) - 1 = +0.72%, Q 0.716 high and 0.698 low, f0_lo 1.998 MHz. The ratio's
-* offset centres its spread over codes 16, 48 and the trimmed code at the five corners, -0.93%
-* (sf_cold_lv_low, code 16) to +0.90% (tt, code 48); Q_hi 0.716 puts the high range's -3 dB point
-* on f0 under its excess poles, Q_lo 0.698 keeps the low range's within 1.1% of f0 above its doublets.
-.param fixed_side=60.90 switched_side=62.12
+* code 32: f_hi / (4 f_lo) - 1 = +0.76%, Q 0.716 high and 0.698 low, f0_lo 1.998 MHz. The ratio's
+* offset centres its spread over codes 16, 48 and the trimmed code at the five corners, -0.96%
+* (sf_cold_lv_low, code 16) to +0.95% (tt, code 48), as the trim bench reads it with the mean of
+* its agreeing fits; Q_hi 0.716 puts the high range's -3 dB point on f0 under its excess poles,
+* Q_lo 0.698 keeps the low range's within 1.1% of f0 above its doublets.
+.param fixed_side=60.88 switched_side=62.12
 
 * FIXED PART, ALWAYS ON
 xcf1 TOP BOT sky130_fd_pr__cap_mim_m3_1 w={fixed_side} l={fixed_side} $ C1 high range

@@ -37,13 +37,14 @@ def _ascending(freq):
 # read from its poles. A biquad times one real pole over 0.1 to 2 f0 takes the conveyors' excess
 # phase for a real pole near 11 MHz and reads the high range about 11% high, so no short model is
 # fitted to a window.
-FIT_TOLERANCE = 1e-7       # AAA's rtol, against the largest |h| of the sweep
-FIT_CHECK_TOLERANCE = 1e-9 # a second fit that must read the same pair
-FIT_AGREEMENT = 0.002      # relative, on f0 and Q between the two fits
+FIT_TOLERANCES = (1e-7, 1e-8, 1e-9)  # AAA's rtol, against the largest |h| of the sweep
+FIT_AGREEMENT = 0.005      # f0 and Q of a fit against the fits' median, relative
+FIT_QUORUM = 2             # fits that must agree with the median
 DOMINANCE = 0.5            # least share of the DC gain that the pair must carry
 CORNER_AGREEMENT = 0.10    # the pair's own -3 dB point against the sweep's
-CORNER_SPAN = 8.0          # the pair lies within this factor of the -3 dB point
-CONJUGATE_MATCH = 0.05     # a complex pole's conjugate in the fit, relative to |p|: 1.3% seen on a true pair
+PAIR_SPAN = 2.0            # a complex pair lies within this factor of the -3 dB point
+CORNER_SPAN = 8.0          # an overdamped pair's real poles lie within this factor of it
+NEAR_REAL = 0.02           # |Im p| under this share of |p|: a real pole of a fit on positive frequencies
 
 
 class PolePair(tuple):
@@ -74,30 +75,29 @@ def _rational_fit(s, h, tolerance):
     return fit, np.asarray(poles), np.asarray(residues)
 
 
-def _dominant_pair(poles, residues, dc, band):
-    """The pole pair that carries the most of the DC gain: a complex pair, or two real poles
-    (an overdamped pair). Only left-half-plane poles within a factor CORNER_SPAN of the -3 dB
-    point count: a fit's poles far above it can carry large residues that cancel each other. A
-    complex pole counts only with its conjugate in the fit: a fit of positive frequencies alone
-    can hold lone complex poles that no real response has."""
+def _dominant_pair(poles, residues, dc, corner):
+    """The pole pair that carries the most of the DC gain: the complex pole of most weight within
+    PAIR_SPAN of the -3 dB point with its conjugate, or the two real poles of most weight within
+    CORNER_SPAN of it (an overdamped pair), poles in the right half plane left out. The fit sees
+    positive frequencies only, so a pair can come out with its two halves a little apart, or one
+    half split in two; the pole of most weight is read as the pair."""
     weight = np.abs(residues / poles) / abs(dc)
-    inside = (poles.real < 0) & (np.abs(poles) >= band[0]) & (np.abs(poles) <= band[1])
-    upper = inside & (poles.imag > 1e-9 * np.abs(poles))
-    real = inside & (np.abs(poles.imag) <= 1e-9 * np.abs(poles))
+    size = np.abs(poles)
+    left = poles.real < 0
+    real = left & (np.abs(poles.imag) <= NEAR_REAL * size)
+    complex_ = left & ~real & (size >= corner / PAIR_SPAN) & (size <= corner * PAIR_SPAN)
+    real &= (size >= corner / CORNER_SPAN) & (size <= corner * CORNER_SPAN)
     candidates = []
-    for k in np.flatnonzero(upper):
-        apart = np.abs(poles - np.conj(poles[k])) / np.abs(poles[k])
-        apart[k] = np.inf
-        partner = int(np.argmin(apart))
-        if apart[partner] <= CONJUGATE_MATCH:
-            # the conjugate carries the same weight
-            candidates.append((2 * weight[k], poles[k], np.conj(poles[k])))
+    if np.any(complex_):
+        k = int(np.argmax(np.where(complex_, weight, -1)))
+        # the conjugate carries the same weight
+        candidates.append((2 * weight[k], poles[k], np.conj(poles[k])))
     order = [k for k in np.argsort(-weight) if real[k]]
     if len(order) >= 2:
         first, second = order[:2]
-        candidates.append((weight[first] + weight[second], poles[first], poles[second]))
+        candidates.append((weight[first] + weight[second], complex(poles[first].real), complex(poles[second].real)))
     if not candidates:
-        raise MeasureError("the fit has no pole pair inside the sweep")
+        raise MeasureError("the fit has no pole pair near the -3 dB point")
     share, p1, p2 = max(candidates, key=lambda c: c[0])
     if share < DOMINANCE:
         raise MeasureError(f"no dominant pole pair: the strongest carries {share:.2f} of the DC gain")
@@ -113,8 +113,9 @@ def biquad_f3db(f0, q):
 
 
 def pole_pair(freq, h):
-    """f0 and Q of the dominant complex pole pair of a low-pass response, from a rational fit of
-    the whole sweep, read twice at two tolerances and checked against the sweep's -3 dB point.
+    """f0 and Q of the dominant complex pole pair of a low-pass response, from rational fits of
+    the whole sweep at three tolerances (the mean of those within FIT_AGREEMENT of their median,
+    at least FIT_QUORUM of them), checked against the sweep's -3 dB point.
     Returns PolePair(f0_hz, q, excess_delay_s, dc_gain).
     """
     freq, h = _as_arrays(freq, h, minimum=8)
@@ -127,17 +128,25 @@ def pole_pair(freq, h):
     corner = f_3db(freq, h)
 
     s = 2j * math.pi * freq
-    band = (max(2 * math.pi * freq[0], 2 * math.pi * corner / CORNER_SPAN),
-            min(2 * math.pi * freq[-1], 2 * math.pi * corner * CORNER_SPAN))
     readings = []
-    for tolerance in (FIT_TOLERANCE, FIT_CHECK_TOLERANCE):
+    for tolerance in FIT_TOLERANCES:
         fit, poles, residues = _rational_fit(s, h, tolerance)
         dc = complex(fit(np.array([0j]))[0])
-        readings.append((*_dominant_pair(poles, residues, dc, band), dc))
-    (w0, q, dc), (w0_check, q_check, _) = readings
-    if abs(w0_check / w0 - 1) > FIT_AGREEMENT or abs(q_check / q - 1) > FIT_AGREEMENT:
-        raise MeasureError(f"two fits disagree: {w0 / 2 / math.pi:.5g} Hz, Q {q:.4f} against "
-                           f"{w0_check / 2 / math.pi:.5g} Hz, Q {q_check:.4f}")
+        try:
+            readings.append((*_dominant_pair(poles, residues, dc, 2 * math.pi * corner), dc.real))
+        except MeasureError as error:
+            failure = error
+    # the median of the fits that found a pair; most of them must agree with it, so that one fit
+    # whose tolerance suits the response badly is outvoted
+    if not readings:
+        raise failure
+    w0s, qs, dcs = (np.array(column) for column in zip(*readings))
+    w0, q, dc = float(np.median(w0s)), float(np.median(qs)), float(np.median(dcs))
+    agree = (np.abs(w0s / w0 - 1) <= FIT_AGREEMENT) & (np.abs(qs / q - 1) <= FIT_AGREEMENT)
+    if np.count_nonzero(agree) < FIT_QUORUM:
+        raise MeasureError("the fits disagree: f0 " + ", ".join(f"{w / 2 / math.pi:.5g}" for w in w0s)
+                           + " Hz, Q " + ", ".join(f"{x:.4f}" for x in qs))
+    w0, q, dc = float(np.mean(w0s[agree])), float(np.mean(qs[agree])), float(np.mean(dcs[agree]))
     f0 = w0 / (2 * math.pi)
     if not (freq[0] <= f0 <= freq[-1]):
         raise MeasureError(f"fitted f0 {f0:.4g} Hz lies outside the data")
@@ -147,9 +156,9 @@ def pole_pair(freq, h):
 
     # what the rest of the response adds to the pair's phase at f0, as a delay
     pair = 1 / ((1j * freq / f0) ** 2 + 1j * freq / (f0 * q) + 1)
-    rest = np.unwrap(np.angle(h / (dc.real * pair)))
+    rest = np.unwrap(np.angle(h / (dc * pair)))
     excess = -float(np.interp(math.log(f0), np.log(freq), rest)) / w0
-    return PolePair(f0, q, excess, dc.real)
+    return PolePair(f0, q, excess, dc)
 
 
 # SIMPLE FREQUENCY-DOMAIN FIGURES

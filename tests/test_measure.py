@@ -107,8 +107,7 @@ def test_dominant_pair_skips_a_lone_complex_pole(lone_first):
     weights = {lone: 1.34, pair[0]: 0.56, pair[1]: 0.56}
     poles = np.array(poles)
     residues = np.array([weights[p] * abs(p) for p in poles])
-    band = (2 * np.pi * 1.5e6, 2 * np.pi * 100e6)
-    w0, q = measure._dominant_pair(poles, residues, 1.0, band)
+    w0, q = measure._dominant_pair(poles, residues, 1.0, 2 * np.pi * 12.8e6)
     assert w0 / (2 * np.pi) == pytest.approx(12.9e6, rel=1e-6)
     assert q == pytest.approx(0.711, rel=1e-6)
 
@@ -119,15 +118,27 @@ def test_dominant_pair_takes_a_pair_whose_fitted_conjugate_is_off_by_a_little():
     lower = -2 * np.pi * (5.7329e6 + 3.5265e6j)
     poles = np.array([lower, upper])
     residues = np.array([0.68 * abs(lower), 0.70 * abs(upper)])
-    w0, q = measure._dominant_pair(poles, residues, 1.0, (2 * np.pi * 1e6, 2 * np.pi * 40e6))
+    w0, q = measure._dominant_pair(poles, residues, 1.0, 2 * np.pi * 6.6e6)
     assert w0 / (2 * np.pi) == pytest.approx(abs(upper) / (2 * np.pi), rel=1e-9)
     assert q == pytest.approx(abs(upper) / (2 * abs(upper.real)), rel=1e-9)
 
 
-def test_dominant_pair_fails_on_lone_complex_poles_alone():
-    lone = np.array([-2 * np.pi * (12.9e6 - 9e6j), -2 * np.pi * (30e6 + 20e6j)])
+def test_dominant_pair_reads_a_pair_with_one_half_split():
+    # a fit at 1e-7 of the high range at sf_cold_lv_low, code 21, 1.71 V: the upper half of the pair
+    # at -5.565+5.606j MHz, the lower half split into two poles
+    mhz = -2 * np.pi * 1e6
+    poles = np.array([mhz * (4.9020 + 5.4626j), mhz * (5.8391 + 5.0788j), mhz * (5.5647 - 5.6061j),
+                      mhz * (53.0916 - 4.5348j)])
+    residues = np.array([0.511, 0.705, 0.978, 0.294]) * np.abs(poles)
+    w0, q = measure._dominant_pair(poles, residues, 1.0, 2 * np.pi * 7.87e6)
+    assert w0 / (2 * np.pi) == pytest.approx(abs(poles[2]) / (2 * np.pi), rel=1e-9)
+    assert q == pytest.approx(0.7098, rel=1e-3)
+
+
+def test_dominant_pair_fails_with_no_pole_near_the_corner():
+    far = np.array([-2 * np.pi * (40e6 - 30e6j), -2 * np.pi * (0.1e6 + 0.05e6j)])
     with pytest.raises(MeasureError):
-        measure._dominant_pair(lone, np.abs(lone), 1.0, (2 * np.pi * 1e6, 2 * np.pi * 100e6))
+        measure._dominant_pair(far, np.abs(far), 1.0, 2 * np.pi * 2e6)
 
 
 def test_pole_pair_fails_where_no_pair_sets_the_corner():
@@ -369,3 +380,22 @@ def test_settle_time_of_a_bias_that_never_started():
     assert measure.settle_time(t, y, 10e-6, floor=1e-6) == pytest.approx(30e-6)
     # the same record with a started bias settles at once
     assert measure.settle_time(t, y + 5e-6, 10e-6, floor=1e-6) == 0.0
+
+
+def _readings(monkeypatch, f0s):
+    # the pair that each of the three fits reads, in the order of the tolerances
+    calls = iter(f0s)
+    monkeypatch.setattr(measure, "_dominant_pair",
+                        lambda poles, residues, dc, corner: (2 * np.pi * next(calls), 0.707))
+
+
+def test_pole_pair_outvotes_one_fit(monkeypatch):
+    _readings(monkeypatch, [2.0e6, 2.3e6, 2.002e6])
+    f0, q, *_ = measure.pole_pair(FREQ, biquad(FREQ, 2e6, 0.707))
+    assert f0 == pytest.approx(2.001e6, rel=1e-9)
+
+
+def test_pole_pair_fails_when_the_fits_disagree(monkeypatch):
+    _readings(monkeypatch, [2.0e6, 2.3e6, 1.8e6])
+    with pytest.raises(MeasureError, match="disagree"):
+        measure.pole_pair(FREQ, biquad(FREQ, 2e6, 0.707))

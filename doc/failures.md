@@ -674,3 +674,20 @@ tt,ss_cold,ff_hot,sf_cold_lv_low,fs_hot_lv --samples 0`) then read model_corner 
 (sf_cold_lv_low) to +0.01%, model_f0 -1.06 to -0.63% and model_code -0.23 to +0.51. About 1% of
 the high range's corner is still modelled low against f0 (the transistors' corner sits 0.2% under
 their f0 at tt, the model's 1.0%), from terms the model does not yet name.
+
+## trim_supply and a planted fault stopped: the fit split a pair (CI run of e281cd1)
+Cause: `.ci/run` in a fresh clone of commit e281cd1 ended SIGNOFF FAIL: at sf_cold_lv_low the
+trim_supply bench stopped with 'no f0 at code 22: the fit has no pole pair inside the sweep', and
+the fault capbank2_unit_past_switch could not be judged, its trim stopping the same way at code 16.
+In the first table the AAA fit at 1e-7 held the upper half of the high range's pair at -5.565 +
+5.606j MHz and its lower half split into two poles (-4.90 - 5.46j and -5.84 - 5.08j), so no pole
+had its conjugate within 5% and the pair was refused; the fit at 1e-9 read it whole. Reading one
+fit a tolerance and asking two to agree made the measurement fail on whichever fit suited a table
+badly. Fix: three fits (1e-7, 1e-8, 1e-9); in each, the complex pole of most weight within a
+factor 2 of the -3 dB point is the pair with its conjugate; the result is the mean of the fits
+within 0.5% of their median, at least two. Over the 2155 AC tables of that CI run and of this
+tree's bench runs the measurement then failed on none (the earlier one on 2 of 816 of the CI
+run's), and the readings moved by at most 0.5%: the range ratio at sf_cold_lv_low, code 16 read
+-0.999% (limit 1%), so both banks' fixed sides came down 0.03% (60.88 and 59.88 um) for -0.96 to
++0.95% over the five corners (`signoff sim signoff/sikquad.toml trim --corner
+tt,ss_cold,ff_hot,sf_cold_lv_low,fs_hot_lv --samples 0`).
