@@ -258,9 +258,9 @@ below.
        ``corner_hi`` (the -3 dB frequency after trim within 3%), ``corner_f0`` (within 1.5%
        of f0) and ``q_hi_trimmed`` (0.69 to 0.725) at every corner, ``model_corner`` (the
        model's -3 dB frequency within 3%) of signoff/sikquad.toml; every f0 and Q row on the
-       new measurement. ``signoff sim signoff/sikquad.toml trim`` at the five corners on
-       commit c74aaa9 reads corner_lo -0.83 to +0.94%, corner_hi -1.01 to +0.46% and corner_f0
-       -0.92 to +1.08%.
+       new measurement. The CI run of commit 7b3b4aa reads corner_lo -0.82 to +0.95%, corner_hi
+       -0.95 to +0.51%, corner_f0 -0.91 to +1.09%, the high range's Q after trim 0.708 to 0.719
+       and model_corner down to -2.30%.
    * - R21
      - The high range's trim error followed the code: at ss with passives low, 1.80 V, 27 C the
        trim chose a code whose high range read -3.11% while its neighbour held both ranges.
@@ -268,12 +268,12 @@ below.
      - The neighbour check weighs both ranges: of the computed code and its neighbour the trim
        keeps the one whose worse range error is smaller. The banks centre the true ratio's
        spread (it rises about 0.9 points from code 16 to 48 and sits about 1 point lower at
-       sf_cold_lv_low) at +0.72% at tt, code 32 (plan review P3).
+       sf_cold_lv_low) at +0.76% at tt, code 32 (plan review P3).
      - row ``ratio`` of signoff/sikquad.toml (f_hi / (4 f_lo) - 1 within 1% at codes 16, 48
-       and the trimmed code, every corner): -0.93 to +0.90% in the run above; unit tests of the
+       and the trimmed code, every corner): -0.96 to +0.95% in the run above; unit tests of the
        neighbour rule in both orders; ``make crossings`` records ss, 1.80 V, 27 C, passives low
        (ss_rc_low, doc/crossings.md). There, and at ss, 1.71 V, -40 C, passives low and ff,
-       1.71 V, 85 C, passives high, the ratio reads -1.49, -2.67 and +2.33%: it follows the
+       1.71 V, 85 C, passives high, the ratio reads down to -1.47, -2.53 and up to +2.46% (``make crossings`` of commit 7b3b4aa): it follows the
        conveyors' speed against the trimmed RC, a spread no capacitor ratio centres, and the
        case is listed in signoff/pending with three attempts (doc/failures.md); f0_trim_hi holds
-       there (-1.20 to +2.01%).
+       there (-1.14 to +2.22%).

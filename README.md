@@ -67,57 +67,66 @@ doc/crossings.md records them at the crossings.
 <!-- generated results: begin -->
 | row | limit | worst | where worst | source | trim | status |
 |---|---|---|---|---|---|---|
-| f0_trim_lo | -3 .. 3 % | 0.7919 | tt temp=27 sample 7 | extracted core | after | met |
-| f0_trim_hi | -3 .. 3 % | 1.662 | tt temp=27 sample 8 | extracted core | after | met |
-| f0_temp | -8 .. 8 % | -3.648 | tt temp=27 sample 3 | extracted core | after | met |
-| q | 0.6 .. 0.81 | 0.7535 | tt temp=27 sample 1 | extracted core | after | met |
-| thd | at most 1 % | 0.5383 | tt sample 10 | extracted core | after | met |
-| thd_stretch | at most 0.3 % | 0.8412 | sf_cold_lv_low | extracted core | after | missed, stretch |
-| snr | at least 58 dB | 58.4 | tt | extracted core, .noise estimate | before, code 32 | met |
+| f0_trim_lo | -3 .. 3 % | -0.8813 | tt temp=27 sample 4 | extracted core | after | met |
+| f0_trim_hi | -3 .. 3 % | 0.8785 | tt temp=27 sample 8 | extracted core | after | met |
+| f0_temp | -8 .. 8 % | -3.118 | tt temp=27 sample 3 | extracted core | after | met |
+| q | 0.6 .. 0.81 | 0.7218 | tt temp=27 sample 6 | extracted core | after | met |
+| thd | at most 1 % | 0.5251 | tt sample 10 | extracted core | after | met |
+| thd_stretch | at most 0.3 % | 0.7981 | sf_cold_lv_low | extracted core | after | missed, stretch |
+| snr | at least 58 dB | 58.24 | tt | extracted core, .noise estimate | before, code 32 | met |
 | idd | at most 2 mA | 1.332 | tt | extracted core | before, code 32 | met |
-| startup | at most 5 us | 1.727 | ss_cold | extracted core | before, code 32 | met |
-| main_tt | -5 .. 5 % | 1.274 | tt | extracted core | before, code 32 | met |
-| main | at least 35 dB | 41.7 | ss_cold | extracted core | before, code 32 | met |
-| out_pole | at least 30 MHz | 36.56 | ss_cold temp=85 | extracted core | before, code 32 | met |
-| vcm_pm | at least 45 deg | 88.71 | ff_hot | extracted core | before, code 32 | met |
-| model_f0 | -3 .. 3 % | 2.125 | sf_cold_lv_low | model against the extracted core | before, code 32 | met |
+| startup | at most 5 us | 1.75 | ss_cold | extracted core | before, code 32 | met |
+| main_tt | -5 .. 5 % | -0.0121 | tt | extracted core | before, code 32 | met |
+| main | at least 35 dB | 41.38 | ss_cold | extracted core | before, code 32 | met |
+| out_pole | at least 30 MHz | 36.71 | ss_cold temp=85 | extracted core | before, code 32 | met |
+| vcm_pm | at least 45 deg | 88.79 | ff_hot | extracted core | before, code 32 | met |
+| model_f0 | -3 .. 3 % | -1.063 | ff_hot | model against the extracted core | before, code 32 | met |
 | search_lo | -3 .. 3 % | | | not built (signoff/pending) | - | not measured |
 | search_hi | -3 .. 3 % | | | not built (signoff/pending) | - | not measured |
 | search_logic | at most 0 | | | not built (signoff/pending) | - | not measured |
 | search_reset | at most 0 | | | not built (signoff/pending) | - | not measured |
 | search_routed | at most 0 | | | not built (signoff/pending) | - | not measured |
 | search_slack | at least 0 ns | | | not built (signoff/pending) | - | not measured |
-| stopband | at least 35 dB | 42.73 | ss_cold | extracted core | before, code 32 | met |
-| f0_trim_lo_corners | -3 .. 3 % | 0.7837 | ff_hot temp=27 | extracted core | after | met |
-| f0_trim_hi_corners | -3 .. 3 % | -1.481 | sf_cold_lv_low temp=27 | extracted core | after | met |
-| f0_temp_corners | -8 .. 8 % | 6.72 | fs_hot_lv temp=27 | extracted core | after | met |
-| q_corners | 0.6 .. 0.81 | 0.7595 | fs_hot_lv temp=27 | extracted core | after | met |
-| thd_corners | at most 1 % | 0.8412 | sf_cold_lv_low | extracted core | after | met |
-| model_q | -0.03 .. 0.03 | 0.0228 | ff_hot | model against the extracted core | before, code 32 | met |
-| model_snr | -1 .. 1 dB | -0.359 | sf_cold_lv_low | model against the extracted core | before, code 32 | met |
-| model_code | -1 .. 1 | -0.37 | ss_cold temp=27 | model against the extracted core | after | met |
-| model_q_trimmed | -0.03 .. 0.03 | 0.0197 | ss_cold temp=27 | model against the extracted core | after | met |
-| f0_supply | -1.5 .. 1.5 % | -0.7393 | fs_hot_lv temp=27 | extracted core | after, code trimmed at 1.80 V | met |
-| f0_temp_lo_cold_3sigma | -8 .. 8 % | -4.393 | tt temp=27, 3sigma of 30 samples | extracted core | after | met |
-| f0_temp_lo_cold_mean | -3 .. 3 % | -0.5082 | tt temp=27, mean of 30 samples | extracted core | after | met |
-| f0_temp_lo_hot_3sigma | -8 .. 8 % | -2.756 | tt temp=27, 3sigma of 30 samples | extracted core | after | met |
-| f0_temp_lo_hot_mean | -3 .. 3 % | -0.1217 | tt temp=27, mean of 30 samples | extracted core | after | met |
-| f0_temp_hi_cold_3sigma | -8 .. 8 % | -5.645 | tt temp=27, 3sigma of 30 samples | extracted core | after | met |
-| f0_temp_hi_cold_mean | -3 .. 3 % | -0.7302 | tt temp=27, mean of 30 samples | extracted core | after | met |
-| f0_temp_hi_hot_3sigma | -8 .. 8 % | 3.9 | tt temp=27, 3sigma of 30 samples | extracted core | after | met |
-| f0_temp_hi_hot_mean | -3 .. 3 % | 1.622 | tt temp=27, mean of 30 samples | extracted core | after | met |
-| startup_idd | at most 5 us | 2.907 | ss_cold | extracted core | before, code 32 | met |
+| stopband | at least 35 dB | 42.39 | ss_cold | extracted core | before, code 32 | met |
+| f0_trim_lo_corners | -3 .. 3 % | 0.914 | sf_cold_lv_low temp=27 | extracted core | after | met |
+| f0_trim_hi_corners | -3 .. 3 % | -0.7271 | fs_hot_lv temp=27 | extracted core | after | met |
+| f0_temp_corners | -8 .. 8 % | 3.769 | fs_hot_lv temp=27 | extracted core | after | met |
+| q_corners | 0.6 .. 0.81 | 0.6882 | ss_cold temp=27 | extracted core | after | met |
+| thd_corners | at most 1 % | 0.7981 | sf_cold_lv_low | extracted core | after | met |
+| model_q | -0.03 .. 0.03 | -0.0115 | sf_cold_lv_low | model against the extracted core | before, code 32 | met |
+| model_snr | -1 .. 1 dB | -0.334 | sf_cold_lv_low | model against the extracted core | before, code 32 | met |
+| model_code | -1 .. 1 | 0.51 | fs_hot_lv temp=27 | model against the extracted core | after | met |
+| model_q_trimmed | -0.03 .. 0.03 | -0.0049 | sf_cold_lv_low temp=27 | model against the extracted core | after | met |
+| f0_supply | -1.5 .. 1.5 % | -0.8435 | ss_cold temp=27 | extracted core | after, code trimmed at 1.80 V | met |
+| f0_temp_lo_cold_3sigma | -8 .. 8 % | -4.4 | tt temp=27, 3sigma of 30 samples | extracted core | after | met |
+| f0_temp_lo_cold_mean | -3 .. 3 % | -0.6035 | tt temp=27, mean of 30 samples | extracted core | after | met |
+| f0_temp_lo_hot_3sigma | -8 .. 8 % | -3.783 | tt temp=27, 3sigma of 30 samples | extracted core | after | met |
+| f0_temp_lo_hot_mean | -3 .. 3 % | -1.14 | tt temp=27, mean of 30 samples | extracted core | after | met |
+| f0_temp_hi_cold_3sigma | -8 .. 8 % | -4.09 | tt temp=27, 3sigma of 30 samples | extracted core | after | met |
+| f0_temp_hi_cold_mean | -3 .. 3 % | -0.04365 | tt temp=27, mean of 30 samples | extracted core | after | met |
+| f0_temp_hi_hot_3sigma | -8 .. 8 % | 2.727 | tt temp=27, 3sigma of 30 samples | extracted core | after | met |
+| f0_temp_hi_hot_mean | -3 .. 3 % | 0.4541 | tt temp=27, mean of 30 samples | extracted core | after | met |
+| startup_idd | at most 5 us | 2.91 | ss_cold | extracted core | before, code 32 | met |
+| corner_lo | -3 .. 3 % | 0.9534 | sf_cold_lv_low temp=27 | extracted core | after | met |
+| corner_hi | -3 .. 3 % | -0.9492 | ss_cold temp=27 | extracted core | after | met |
+| ratio | -1 .. 1 % | -0.9556 | sf_cold_lv_low temp=27 | extracted core | codes 16 and 48, and after | met |
+| q_hi_trimmed | 0.69 .. 0.725 | 0.7185 | fs_hot_lv temp=27 | extracted core | after | met |
+| corner_f0 | -1.5 .. 1.5 % | 1.091 | ff_hot temp=27 | extracted core | after | met |
+| model_corner | -3 .. 3 % | -2.297 | sf_cold_lv_low | model against the extracted core | before, code 32 | met |
 
-Generated by `python3 -m sikquad.datasheet` from the .ci/run of commit ae88d2d in a fresh clone with an empty HOME on 2026-12-25 (its `signoff run signoff/sikquad.toml`, which ended SIGNOFF OPEN: the six rows of the on-chip trim search are not built).
+Generated by `python3 -m sikquad.datasheet` from the .ci/run of commit 7b3b4aa in a fresh clone with an empty HOME on 2026-12-25 (its `signoff run signoff/sikquad.toml`, which ended SIGNOFF OPEN: the six rows of the on-chip trim search are not built).
 <!-- generated results: end -->
 
-The table above is from the sign-off run inside one `.ci/run` of commit ae88d2d, whose circuits,
+The table above is from the sign-off run inside one `.ci/run` of commit 7b3b4aa, whose circuits,
 benches and configurations this tree keeps;
 `make datasheet` rewrites it from the last whole run. The configuration's corners are tt, ss_cold
 and ff_hot of the locked limits and the crossings sf_cold_lv_low (sf, 1.71 V, -40 C, passives low,
-the worst THD of the sweep in doc/crossings.md) and fs_hot_lv (fs, 1.71 V, 85 C) added by the
+the worst THD of the sweep when it was chosen) and fs_hot_lv (fs, 1.71 V, 85 C) added by the
 project, with ten fixed-seed mismatch samples at tt on the rows that have them and thirty on the
-f0_temp statistics (mean, and mean +- 3 sigma, of each range at -40 and 85 C). The conveyor and the
+f0_temp statistics (mean, and mean +- 3 sigma, of each range at -40 and 85 C). On the re-sized
+banks the sweep's worst THD is sf, 1.71 V, 85 C with passives high (0.84%, code 58, `make
+crossings` of commit 7b3b4aa in doc/crossings.md), and sf_cold_lv_low reads 0.80%; both are within
+1%. The conveyor and the
 trim mirror are simulated on their extraction (parasitic capacitance only); the bias, banks, signal
 ground, I0 line filter and load are schematics with wire-load estimates (signoff labels such a
 mixed run "on the schematic"). "After" means at the code that the production trim chose in that
@@ -129,13 +138,15 @@ other crossings and of codes 0 and 63 is `doc/crossings.md` (`make crossings`).
 In that run `signoff/trim_mirror.toml` and `signoff/cccii.toml` (DRC, LVS, extraction, their own
 rows and layout faults) ended SIGNOFF PASS, and `signoff/sikquad.toml` ended SIGNOFF OPEN: every
 row above but the stretch row and the search rows was met at every corner and sample, both
-circuit faults were caught, and the six rows of
-the on-chip trim search (search_lo to search_slack), which is not built yet, are the open items of
-`signoff/pending`. The stretch row thd_stretch (0.3%) is missed and gates nothing. Beside them,
-`signoff/pending` lists THD at the fixed code 0 at the hot and mixed crossings of `make crossings`,
-which no trimmed part reaches and which four recorded attempts did not bring under 1%, and the
-shunt pairs' headroom budget at 85 C and 1.71 V, which three recorded attempts did not close
-(doc/failures.md).
+circuit faults were caught, and the six rows of the on-chip trim search (search_lo to
+search_slack), which is not built yet, are the open items of `signoff/pending`. The stretch row
+thd_stretch (0.3%) is missed and gates nothing. Beside them, `signoff/pending` lists the parts not
+built yet (the band-pass output, the core drawn as one placed cell, the trim search) and three
+cases of `make crossings` that miss a budget or a row, each with its recorded attempts in
+doc/failures.md: THD at the fixed code 0 at the hot and mixed crossings, which no trimmed part
+reaches; the shunt pairs' headroom budget at 85 C and 1.71 V; and the range ratio at three
+crossings that pair slow transistors with low passives or fast ones with high passives, where the
+production trim still holds f0_trim_hi.
 
 The production trim measures f0 at codes 16 and 48 in the low range at 27 C, fits f0 against I0
 as a power law, computes the code and checks one neighbour (`sikquad/trim.py`; the bench solves the
@@ -220,6 +231,9 @@ crossings of the specification's ranges and at codes 0 and 63, and writes `doc/c
 writes the tables of `doc/datasheet.md` and this file's results table from the last
 `signoff run signoff/sikquad.toml` (in `build/signoff/sikquad`).
 `make plots` regenerates the datasheet's curves in `doc/` (it runs `make montecarlo` and `make layout-png` too).
+`make psrr` runs the supply-rejection bench at every corner and writes `doc/psrr.md`, which `make
+datasheet` copies into the datasheet. `make cputime` prints each bench's core-seconds of the last
+whole runs in `build/signoff/`.
 
 The project needs these tools on PATH: ngspice 45, Magic and netgen (for `signoff`'s DRC and LVS),
 Python 3 with NumPy, SciPy (1.15 or later, for its AAA fit), Matplotlib and the klayout module, and `signoff`, the project's sign-off command. The

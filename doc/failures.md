@@ -643,6 +643,9 @@ four times smaller node capacitance, so the high range falls behind; fast transi
 passives do the opposite. The spread, about 5 points over these cases, is more than the row's
 2-point window, so no capacitor ratio centres it. The production trim's neighbour check, which
 weighs both ranges, holds f0_trim_hi there (-0.57, -1.20 and +2.01%).
+`make crossings` on commit 7b3b4aa (the measurement of three fits, the banks' sides 0.03% smaller)
+reads -2.34, -2.53 and -2.23%, -1.47, -1.45 and -1.44%, and +1.08, +2.46 and +2.46% at the same
+three crossings, f0_trim_hi -0.52, -1.14 and +2.22%.
 Attempts:
 1. The banks centred for a ratio of 0.00% at tt, code 32 (section above): -1.66% at sf_cold_lv_low,
    code 16.
