@@ -221,10 +221,34 @@ make test
 ```
 
 `make test` runs the unit tests (pytest), draws the core (`make layout`) and runs `signoff run` on
-every configuration in `signoff/`: trim_mirror, cccii and sikquad. In a fresh clone with an empty
-HOME, `.ci/run` (which runs `make test`) took 25 minutes on 8 cores on 2026-12-25 (commit ae88d2d): the three
-configurations run side by side, cccii and trim_mirror ended SIGNOFF PASS and sikquad SIGNOFF OPEN
-(the trim search's rows). `make` runs the production trim
+every configuration in `signoff/`: trim_mirror, cccii and sikquad, side by side, each on every core.
+In a fresh clone of commit 0c437e8 with an empty HOME on 2026-12-25, `.ci/run` (which runs `make
+test`) took 10 min 33 s of wall time on 8 cores and 74 minutes of processor time (702% of one core):
+cccii and trim_mirror ended SIGNOFF PASS and sikquad SIGNOFF OPEN (the trim search's rows). Each
+bench's core-seconds in that run (`make cputime`: each process's time from its log's creation to
+its last write, so a process that waited for a core counts its wait; the three configurations
+share the 8 cores, and the column adds up to more than the processor time):
+
+| configuration | bench | runs | core-seconds |
+|---|---|---|---|
+| sikquad | trim (five corners, 30 samples at tt) | 35 | 1739 |
+| sikquad | thd | 15 | 1001 |
+| sikquad | model_trim | 5 | 309 |
+| sikquad | model | 5 | 256 |
+| sikquad | startup | 5 | 236 |
+| sikquad | startup, rerun for the fault start_kick_grounded | 5 | 226 |
+| sikquad | trim_supply | 5 | 169 |
+| sikquad | trim, rerun for the fault capbank2_unit_past_switch | 5 | 156 |
+| sikquad | stability | 5 | 127 |
+| sikquad | lpf | 15 | 97 |
+| sikquad | supply | 1 | 22 |
+| sikquad | noise | 1 | 10 |
+| trim_mirror | trim_step | 13 | 1150 |
+| cccii | cccii_alpha | 3 | 8 |
+| all | | 118 | 5506 (92 core-minutes) |
+
+DRC, LVS and extraction of the two drawn cells are not counted in it.
+`make` runs the production trim
 at tt and prints f0, Q, the -3 dB frequency and THD. `make crossings` runs each block's bench at the
 crossings of the specification's ranges and at codes 0 and 63, and writes `doc/crossings.md`.
 `make montecarlo` runs the model's Monte Carlo and writes `doc/montecarlo.png`. `make datasheet`
