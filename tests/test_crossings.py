@@ -107,13 +107,18 @@ def test_document_lists_unread_runs_and_misses():
     assert "- fs_hot_lv, thd_code0: row thd at code 0, thd_pct = 1.62, 0.93 (<= 1 %)" in text
 
 
-def test_code_0_at_ss_cold_is_recorded_apart_from_the_misses(tmp_path):
+def code0_case(tmp_path, name, vdd, temp):
+    """The case's fixed-code THD run copied to an ss crossing with passives low, and its configuration."""
     runs = tmp_path / "runs"
-    shutil.copytree(CASE / "runs/spec/thd_code0/fs_hot_lv", runs / "spec/thd_code0/ss_cold_rc_low")
+    shutil.copytree(CASE / "runs/spec/thd_code0/fs_hot_lv", runs / f"spec/thd_code0/{name}")
     (tmp_path / "config.toml").write_text(
-        f'include = "{CASE}/case.limits.toml"\n\n[[corner]]\nname = "ss_cold_rc_low"\nprocess = "ss"\n'
-        'vdd = 1.71\ntemp = -40\nres = "low"\ncap = "low"\n')
-    corners, rows = crossings.read_config(tmp_path / "config.toml")
+        f'include = "{CASE}/case.limits.toml"\n\n[[corner]]\nname = "{name}"\nprocess = "ss"\n'
+        f'vdd = {vdd:.2f}\ntemp = {temp}\nres = "low"\ncap = "low"\n')
+    return (runs, *crossings.read_config(tmp_path / "config.toml"))
+
+
+def test_code_0_at_ss_cold_is_recorded_apart_from_the_misses(tmp_path):
+    runs, corners, rows = code0_case(tmp_path, "ss_cold_rc_low", 1.71, -40)
     found, _ = crossings.collect(corners, rows, [str(runs)])
     thd = [e for e in found if e.bench == "thd_code0" and e.figure == "thd_pct"]
     assert len(thd) == 1 and not thd[0].missed
@@ -152,12 +157,7 @@ def test_run_at_one_temperature_is_found_and_two_fail(tmp_path):
 
 def test_ss_with_passives_low_at_27_c_is_recorded_as_a_crossing(tmp_path):
     # slow transistors, passives low, 1.80 V, 27 C: a trimmed state, so code 0 is judged there
-    runs = tmp_path / "runs"
-    shutil.copytree(CASE / "runs/spec/thd_code0/fs_hot_lv", runs / "spec/thd_code0/ss_rc_low")
-    (tmp_path / "config.toml").write_text(
-        f'include = "{CASE}/case.limits.toml"\n\n[[corner]]\nname = "ss_rc_low"\nprocess = "ss"\n'
-        'vdd = 1.80\ntemp = 27\nres = "low"\ncap = "low"\n')
-    corners, rows = crossings.read_config(tmp_path / "config.toml")
+    runs, corners, rows = code0_case(tmp_path, "ss_rc_low", 1.80, 27)
     assert crossings.untrimmed_corners(corners) == []
     found, failures = crossings.collect(corners, rows, [str(runs)])
     thd = [e for e in found if e.bench == "thd_code0" and e.figure == "thd_pct"]
