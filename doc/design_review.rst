@@ -277,3 +277,9 @@ below.
        conveyors' speed against the trimmed RC, a spread no capacitor ratio centres, and the
        case is listed in signoff/pending with three attempts (doc/failures.md); f0_trim_hi holds
        there (-1.14 to +2.22%).
+   * - D1
+     - Datasheet features stated THD under 1% without 100 kHz, the -3 dB point within 1.5% of f0
+       without 27 C.
+     - wording
+     - Both bullets name their condition; a limitation: THD is held at 100 kHz only.
+     - rows ``thd``, ``thd_corners``, ``corner_f0``.

@@ -14,9 +14,10 @@ with marked wire-load estimates), and whether it is taken before or after trim.
 - 2.0 or 8.0 MHz corner, Q near 0.707, selected by one pin
 - f0 within 3% after a two-point production trim at 27 C, within 8% from -40 to 85 C, within
   1.5% from 1.71 to 1.89 V with the code trimmed at 1.80 V
-- -3 dB frequency after trim within 3% of 2.0 and 8.0 MHz and within 1.5% of f0 in both ranges
+- -3 dB frequency after trim within 3% of 2.0 and 8.0 MHz and within 1.5% of f0 in both ranges,
+  at 27 C
 - current input from a 20 kOhm source, current output into an on-chip load for a 2 pF ADC sampler
-- THD under 1% at 50 uA peak, SNR of 58 dB over 1 kHz to 20 MHz
+- THD under 1% at 50 uA peak and 100 kHz, SNR of 58 dB over 1 kHz to 20 MHz
 - 1.33 mA from the supply at tt; I0 settles within 1.8 us and the supply current within 2.9 us
   of the end of the supply ramp
 - constant-gm bias on res_high_po, so Rx tracks an on-chip resistor
@@ -383,6 +384,8 @@ on commit 1d5a552, extracted cccii and trim mirror, before trim):
 
 ## Limitations
 
+- THD is held at 100 kHz only. With 50 uA peak in the upper part of the pass band it exceeds
+  1%.
 - THD at the fixed code 0 misses 1% at the hot and mixed crossings (1.47% at ff_hot, up to 4.25% at
   sf, 1.71 V, -40 C, in `make crossings` of commit 7b3b4aa, doc/crossings.md). The production trim
   never chooses code 0 there (it picks 15 to 52), and four recorded attempts did not reach 1% at
